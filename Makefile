@@ -9,8 +9,11 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells symbols array rtl check-array clean
-all: cells array rtl
+WHOLE_BENCHES := pattern energy standby slow_read
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells symbols array benches rtl check-array check-benches unit test pattern clean
+all: cells rtl check-array check-benches
 
 # leaf netlists
 cells: $(NETLISTS)
@@ -32,13 +35,39 @@ spice/array.sp: spice/gen_array.py
 check-array:
 	$(PYTHON) spice/gen_array.py | diff -u spice/array.sp - || { echo "error: spice/array.sp is stale, run make array" >&2; exit 1; }
 
+# whole-macro benches, typed out by their generator and committed
+benches:
+	for b in $(WHOLE_BENCHES); do $(PYTHON) bench/gen_benches.py $$b -o bench/$$b.sp || exit 1; done
+
+check-benches:
+	@for b in $(WHOLE_BENCHES); do $(PYTHON) bench/gen_benches.py $$b | diff -q bench/$$b.sp - >/dev/null \
+	  || { echo "error: bench/$$b.sp is stale, run make benches" >&2; exit 1; }; done
+
 # sequencer: Yosys to the kit's standard cells, then a transistor-level SPICE netlist
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
 rtl: build/rtl/sequencer.spice
 build/rtl/sequencer.json: rtl/sequencer.sv rtl/synth.ys
 	@mkdir -p $(@D)
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/stdcell_typ.lib
 	yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 build/rtl/sequencer.spice: build/rtl/sequencer.json rtl/json2spice.py
-	$(PYTHON) rtl/json2spice.py $< > $@.tmp && mv $@.tmp $@
+	$(PYTHON) rtl/json2spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice $< > $@.tmp && mv $@.tmp $@
+
+.PHONY: check-json2spice
+check-json2spice:
+	$(PYTHON) -m unittest discover -s tests -p 'test_json2spice.py'
+
+# tests: the scripts' own unit tests, then every signoff configuration
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+test: all unit
+	for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+# the main job: the pattern bench at the typical corner
+pattern: all
+	signoff sim signoff/pomra.toml pattern --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches (pattern, energy, standby, slow_read) as plain ngspice decks."""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+PERIOD = 5.0            # ns, 200 MHz
+EDGE = 0.1              # ns, input and clock edges
+FIRST_EDGE = 5.0        # ns
+SOURCE_OHMS = 500
+CLOCK_OHMS = 200
+PIN_LOAD = "10f"
+ROWS, COLUMNS, BITS = 16, 16, 4
+SENTINEL = 1            # preset of every measured value; a failed measurement keeps it and is counted
+
+# rising edges from RST_N rising to the edge that accepts the first request
+RESET_LATENCY = 3
+
+INCLUDES = """\
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/spice/row_decoder.sp
+.include $ROOT/spice/col_decoder.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/column_slice.sp
+.include $ROOT/spice/pomra.sp
+"""
+
+PINS = ["clk", "rst_n", "ce", "we", "lp", "sleep", "a0", "a1", "a2", "a3", "a4", "a5",
+        "d0", "d1", "d2", "d3", "q0", "q1", "q2", "q3", "ready", "vdd", "0"]
+INPUTS = ["ce", "we", "lp", "a0", "a1", "a2", "a3", "a4", "a5", "d0", "d1", "d2", "d3"]
+
+
+class Clock:
+    """Rising edges from FIRST_EDGE on; periods[k] is the cycle that starts at edge k."""
+
+    def __init__(self, periods):
+        self.periods = list(periods)
+        self.rises = [FIRST_EDGE]
+        for period in self.periods:
+            self.rises.append(self.rises[-1] + period)
+
+    def rise(self, edge):
+        return self.rises[edge]
+
+    def half(self, edge):
+        return self.periods[edge] / 2
+
+    def source(self):
+        points = [(0.0, 0)]
+        for edge, period in enumerate(self.periods):
+            rise = self.rises[edge]
+            points += [(rise, 0), (rise + EDGE, 1), (rise + period / 2, 1), (rise + period / 2 + EDGE, 0)]
+        return pwl_lines("clk", points, CLOCK_OHMS)
+
+
+class Op:
+    """One request, captured at rising edge number `edge`: kind 'w' or 'r'."""
+
+    def __init__(self, kind, row, column, data, lowpower, edge):
+        self.kind, self.row, self.column = kind, row, column
+        self.data, self.lowpower, self.edge = data, lowpower, edge
+
+    @property
+    def cycles(self):
+        return 4 if (self.kind == "r" and self.lowpower) else 2
+
+    @property
+    def address(self):
+        return (self.row << 2) | self.column
+
+
+def cell_name(row, column):
+    return "xdut.xarray.xr%dc%d" % (row, column)
+
+
+def array_column(mux_column, bit):
+    return 4 * mux_column + bit
+
+
+def checkerboard(row, inverse=False):
+    """Word data in a row of the checkerboard: bit b holds (row + b) mod 2."""
+    value = sum(((row + bit) & 1) << bit for bit in range(BITS))
+    return value ^ 0xF if inverse else value
+
+
+def random_contents(seed):
+    generator = random.Random(seed)
+    return [[generator.randint(0, 1) for _ in range(COLUMNS)] for _ in range(ROWS)]
+
+
+def word_of(contents, row, column):
+    return sum(contents[row][array_column(column, bit)] << bit for bit in range(BITS))
+
+
+def store(contents, row, column, data):
+    for bit in range(BITS):
+        contents[row][array_column(column, bit)] = (data >> bit) & 1
+
+
+def wrap(text, width=100):
+    out = []
+    for line in text.splitlines():
+        while len(line) > width:
+            cut = line.rfind(" ", 0, width)
+            out.append(line[:cut])
+            line = "+ " + line[cut + 1:]
+        out.append(line)
+    return "\n".join(out)
+
+
+def pwl_lines(node, points, ohms=SOURCE_OHMS):
+    text = " ".join("%.7gn %s" % (time, "{vdd}" if value else "0") for time, value in points)
+    return wrap("V%s %s_src 0 pwl(%s)\nR%s %s_src %s %d" % (node, node, text, node, node, node, ohms))
+
+
+def steps(points):
+    """Level changes [(time, level)] into PWL corners with EDGE-long ramps."""
+    corners = [(0.0, points[0][1] if points and points[0][0] <= 0 else 0)]
+    for time, value in sorted(points):
+        if value != corners[-1][1]:
+            corners.append((max(time, corners[-1][0]), corners[-1][1]))
+            corners.append((max(time, corners[-1][0]) + EDGE, value))
+    return corners
+
+
+class Bench:
+    def __init__(self, title, clock, contents):
+        self.title, self.clock = title, clock
+        self.contents = [row[:] for row in contents]
+        self.state = [row[:] for row in contents]
+        self.levels = {name: [] for name in INPUTS}
+        self.ops = []
+        self.rst_n = [(0.0, 0)]
+        self.sleep = [(0.0, 0)]
+        self.extra_netlist = []
+        self.checks = []
+        self.figures = ["errors"]
+        self.finals = []
+        self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
+        self.max_step = 0.2     # ns; ngspice also caps the step at the print step
+
+    # stimulus
+    def request(self, kind, row, column, data=0, lowpower=False, edge=None):
+        op = Op(kind, row, column, data, lowpower, edge)
+        self.ops.append(op)
+        start = self.clock.rise(edge) - self.clock.half(edge - 1)
+        end = self.clock.rise(edge) + self.clock.half(edge)
+        self.levels["ce"] += [(start, 1), (end, 0)]
+        self.levels["we"].append((start, 1 if kind == "w" else 0))
+        self.levels["lp"].append((start, 1 if lowpower else 0))
+        for bit in range(6):
+            self.levels["a%d" % bit].append((start, (op.address >> bit) & 1))
+        if kind == "w":
+            for bit in range(BITS):
+                self.levels["d%d" % bit].append((start, (data >> bit) & 1))
+        return op
+
+    # checks
+    def check_reads(self, skip_access=()):
+        """Samples Q at the end of every read, times it and takes the differential at SAE."""
+        self.saves += ["v(q%d)" % bit for bit in range(BITS)] + ["v(xdut.sae)"]
+        self.saves += ["v(xdut.xbit%d.dl) v(xdut.xbit%d.dlb)" % (bit, bit) for bit in range(BITS)]
+        lines = []
+        for index, op in enumerate(self.ops):
+            edge = self.clock.rise(op.edge)
+            lines.append("let ready_%d = %d" % (index, SENTINEL))
+            lines.append("meas tran ready_%d find v(ready) at=%.7gn" % (index, edge - 0.2))
+            lines.append("let errors = errors + (ready_%d < half)" % index)
+            if op.kind == "w":
+                store(self.state, op.row, op.column, op.data)
+                continue
+            tag = "r%d" % index
+            mode = "lowpower" if op.lowpower else "fast"
+            expected = word_of(self.state, op.row, op.column)
+            sample = edge + sum(self.clock.periods[op.edge:op.edge + op.cycles]) - 0.1
+            lines.append("* read %d: word %d, %s, expects %X" % (index, op.address, mode, expected))
+            lines.append("let tclk_%s = %d" % (tag, SENTINEL))
+            lines.append("meas tran tclk_%s when v(clk)=$&half rise=1 td=%.7gn" % (tag, edge - 1.0))
+            lines.append("let tsae_%s = %d" % (tag, SENTINEL))
+            lines.append("meas tran tsae_%s when v(xdut.sae)=$&half rise=1 td=%.7gn" % (tag, edge))
+            lines.append("let errors = errors + (tclk_%s = %d) + (tsae_%s = %d)" % (tag, SENTINEL, tag, SENTINEL))
+            for bit in range(BITS):
+                level = (expected >> bit) & 1
+                name = "%s_%d" % (tag, bit)
+                lines.append("let q_%s = -1" % name)
+                lines.append("meas tran q_%s find v(q%d) at=%.7gn" % (name, bit, sample))
+                lines.append("let errors = errors + (abs(q_%s - %d * vdd) > half)" % (name, level))
+                lines.append("let dl_%s = 100" % name)
+                lines.append("let dlb_%s = 100" % name)
+                lines.append("meas tran dl_%s find v(xdut.xbit%d.dl) at=$&tsae_%s" % (name, bit, tag))
+                lines.append("meas tran dlb_%s find v(xdut.xbit%d.dlb) at=$&tsae_%s" % (name, bit, tag))
+                lines.append("let errors = errors + (dl_%s = 100) + (dlb_%s = 100)" % (name, name))
+                lines.append("let differential = %d * (dl_%s - dlb_%s)" % (1 if level else -1, name, name))
+                lines.append("if differential < smallest_%s" % mode)
+                lines.append("  let smallest_%s = differential" % mode)
+                lines.append("end")
+                if index in skip_access:
+                    continue
+                lines.append("let tq_%s = %d" % (name, SENTINEL))
+                lines.append("meas tran tq_%s when v(q%d)=$&half cross=1 td=$&tclk_%s" % (name, bit, tag))
+                lines.append("if tq_%s - tclk_%s > slowest_%s" % (name, tag, mode))
+                lines.append("  let slowest_%s = tq_%s - tclk_%s" % (mode, name, tag))
+                lines.append("end")
+        self.checks.append("\n".join(lines))
+
+    def check_cells(self, at_ns, counter="errors"):
+        """Every cell's stored node against what it must hold."""
+        self.saves += ["v(%s.q)" % cell_name(r, c) for r in range(ROWS) for c in range(COLUMNS)]
+        lines = ["* every cell at %.7g ns" % at_ns]
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                name = "c_%d_%d" % (row, column)
+                lines.append("let %s = -1" % name)
+                lines.append("meas tran %s find v(%s.q) at=%.7gn" % (name, cell_name(row, column), at_ns))
+                lines.append("let %s = %s + (abs(%s - %d * vdd) > half)"
+                             % (counter, counter, name, self.state[row][column]))
+        self.checks.append("\n".join(lines))
+
+    def deck(self, stop_ns):
+        parts = [
+            "* " + self.title,
+            "* generated by bench/gen_benches.py; edit the generator, not this file",
+            "",
+            INCLUDES,
+            ".option method=gear reltol=1e-3",
+            ".csparam vdd={vdd}",
+            "",
+            "Vdd vdd 0 {vdd}",
+            "Xdut " + " ".join(PINS) + " pomra",
+            "\n".join("C%s %s 0 %s" % (pin, pin, PIN_LOAD) for pin in ["q0", "q1", "q2", "q3", "ready"]),
+            "",
+            "* clock and inputs, each through its source resistance",
+            self.clock.source(),
+            pwl_lines("rst_n", steps(self.rst_n)),
+            pwl_lines("sleep", steps(self.sleep)),
+        ]
+        parts += [pwl_lines(name, steps(self.levels[name])) for name in INPUTS]
+        parts += ["", "* array contents at the start"]
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                bit = self.contents[row][column]
+                name = cell_name(row, column)
+                parts.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (name, "{vdd}" if bit else "0",
+                                                             name, "0" if bit else "{vdd}"))
+        parts += [""] + self.extra_netlist + [
+            "",
+            ".control",
+            "set num_threads=1",
+            wrap("save " + " ".join(self.saves)),
+            "tran %.7gn %.7gn" % (self.max_step, stop_ns),
+            "let half = vdd / 2",
+            "let errors = 0",
+            "let slowest_fast = 0",
+            "let slowest_lowpower = 0",
+            "let smallest_fast = 10",
+            "let smallest_lowpower = 10",
+        ]
+        parts += self.checks
+        parts += self.finals
+        parts += ['echo "%s = $&%s"' % (figure, figure) for figure in self.figures]
+        parts += [".endc", ".end"]
+        return "\n".join(parts) + "\n"
+
+
+def mode_figures(bench):
+    bench.finals += [
+        "let access_fast_ns = slowest_fast * 1e9",
+        "let access_lowpower_ns = slowest_lowpower * 1e9",
+        "let bitline_differential_fast_mv = smallest_fast * 1e3",
+        "let bitline_differential_lowpower_mv = smallest_lowpower * 1e3",
+    ]
+
+
+def pattern():
+    """Checkerboard and inverse on 16 words (row r, mux column r mod 4), both modes, one run.
+
+    Writes in fast mode, reads fast, reads low-power, writes the inverse in low-power mode, reads
+    low-power, then fast. Every other cell is preset at random and must keep its value, and each
+    addressed word starts opposite to its first write.
+    """
+    contents = random_contents(seed=5)
+    words = [(row, row & 3) for row in range(ROWS)]
+    for row, column in words:
+        store(contents, row, column, checkerboard(row) ^ 0xF)
+    bench = Bench("Pomra pattern: checkerboard and inverse on 16 words, fast and low-power reads",
+                  Clock([PERIOD] * 300), contents)
+    bench.rst_n = [(0.0, 0), (7.5, 1)]
+    edge = 6
+    # the inverse is read from word 1 on, so every read flips every Q bit
+    groups = [("w", False, False, range(16)), ("r", False, False, range(16)),
+              ("r", True, False, range(16)), ("w", True, True, range(16)),
+              ("r", True, True, [*range(1, 16), 0]), ("r", False, True, [*range(1, 16), 0])]
+    for kind, lowpower, inverse, order in groups:
+        for index in order:
+            row, column = words[index]
+            op = bench.request(kind, row, column, checkerboard(row, inverse), lowpower, edge)
+            edge += op.cycles
+    stop = bench.clock.rise(edge) + 1.0
+    first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
+    bench.check_reads(skip_access={first_read})
+    bench.check_cells(stop - 0.1)
+    bench.figures += ["access_fast_ns", "access_lowpower_ns",
+                      "bitline_differential_fast_mv", "bitline_differential_lowpower_mv"]
+    mode_figures(bench)
+    return bench.deck(stop)
+
+
+def energy():
+    """Two writes, then back-to-back fast reads of two words whose every bit differs."""
+    contents = random_contents(seed=7)
+    bench = Bench("Pomra energy: fast reads that change every Q bit", Clock([PERIOD] * 60), contents)
+    bench.rst_n = [(0.0, 0), (7.5, 1)]
+    words = [(0, 0, checkerboard(0)), (1, 1, checkerboard(1))]
+    edge = 6
+    for row, column, data in words:
+        bench.request("w", row, column, data, False, edge)
+        edge += 2
+    reads = 8
+    for index in range(reads):
+        row, column, _ = words[index % 2]
+        bench.request("r", row, column, 0, False, edge)
+        edge += 2
+    # the first two reads settle the latches; the last six are measured
+    start = bench.clock.rise(edge - 12)
+    end = bench.clock.rise(edge)
+    bench.check_reads()
+    bench.extra_netlist += [
+        "* twin sequencer on its own supply, loaded like the macro's lines, for its share",
+        "Vseq vseq 0 {vdd}",
+        "Xtwin clk rst_n ce we lp a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 tra0 tra1 tra2 tra3 tca0 tca1",
+        "+ tdw0 tdw1 tdw2 tdw3 tlps tpre_b twl_en twde tsae tlat_en tready vseq 0 sequencer",
+        "Ctwin_pre_b tpre_b 0 130f",
+        "Ctwin_sae tsae 0 40f",
+        "Ctwin_lat_en tlat_en 0 20f",
+        "Ctwin_wde twde 0 20f",
+        "Ctwin_wl_en twl_en 0 15f",
+        "Ctwin_ready tready 0 10f",
+        "\n".join("Ctwin_ra%d tra%d 0 15f" % (bit, bit) for bit in range(4)),
+        "\n".join("Ctwin_ca%d tca%d 0 15f" % (bit, bit) for bit in range(2)),
+        "\n".join("Ctwin_dw%d tdw%d 0 10f" % (bit, bit) for bit in range(4)),
+        "Ctwin_lps tlps 0 10f",
+    ]
+    bench.saves += ["i(vseq)"]
+    bench.finals += [
+        "meas tran charge integ i(vdd) from=%.7gn to=%.7gn" % (start, end),
+        "meas tran sequencer_charge integ i(vseq) from=%.7gn to=%.7gn" % (start, end),
+        "let read_energy_pj = -charge * vdd / 6 * 1e12",
+        "let sequencer_energy_pj = -sequencer_charge * vdd / 6 * 1e12",
+    ]
+    bench.figures += ["read_energy_pj", "sequencer_energy_pj"]
+    return bench.deck(end + 0.5)
+
+
+def standby():
+    """Sleep with the array preset, then wake: RST_N rises exactly 1 us after SLEEP falls."""
+    contents = random_contents(seed=11)
+    bench = Bench("Pomra standby and wake: current in sleep, then reads from the first accepted edge",
+                  Clock([PERIOD] * 320), contents)
+    sleep_end = 402.5
+    wake = sleep_end + 1000.0
+    bench.sleep = [(0.0, 1), (sleep_end, 0)]
+    bench.max_step = 1.0
+    bench.rst_n = [(0.0, 0), (wake, 1)]
+    edge = next(k for k, rise in enumerate(bench.clock.rises) if rise > wake) + RESET_LATENCY - 1
+    for row in range(ROWS):
+        bench.request("r", row, row & 3, 0, False, edge)
+        edge += 2
+    stop = bench.clock.rise(edge) + 1.0
+    bench.check_reads()
+    bench.check_cells(stop - 0.1)
+    bench.finals += [
+        "meas tran sleep_current avg i(vdd) from=200n to=%.7gn" % (sleep_end - 2.5),
+        "let standby_ua = -sleep_current * 1e6",
+        "let retention_errors = errors",
+    ]
+    bench.figures = ["standby_ua", "retention_errors"]
+    return bench.deck(stop)
+
+
+def slow_read():
+    """Reads at a 32 kHz clock, each addressed bit opposite to the other 15 cells of its column."""
+    contents = [[0] * COLUMNS for _ in range(ROWS)]
+    targets = [(5, 1, 0xA), (9, 2, 0x5)]
+    for row, column, data in targets:
+        for bit in range(BITS):
+            value = (data >> bit) & 1
+            for other in range(ROWS):
+                contents[other][array_column(column, bit)] = 1 - value
+            contents[row][array_column(column, bit)] = value
+    slow = 31250.0
+    fast_cycles = 12
+    bench = Bench("Pomra slow-clock read: 32 kHz, opposing column neighbours",
+                  Clock([PERIOD] * fast_cycles + [slow] * 5), contents)
+    bench.rst_n = [(0.0, 0), (7.5, 1)]
+    bench.max_step = 100.0
+    edge = fast_cycles
+    for row, column, _ in targets:
+        bench.request("r", row, column, 0, False, edge)
+        edge += 2
+    stop = bench.clock.rise(edge) + 1.0
+    bench.check_reads()
+    # the latch is still open just before the edge that ends phase 2
+    lines = []
+    for index, op in enumerate(bench.ops):
+        late = bench.clock.rise(op.edge + 1) - 5.0
+        expected = word_of(bench.state, op.row, op.column)
+        for bit in range(BITS):
+            name = "late_%d_%d" % (index, bit)
+            lines.append("let %s = -1" % name)
+            lines.append("meas tran %s find v(q%d) at=%.7gn" % (name, bit, late))
+            lines.append("let errors = errors + (abs(%s - %d * vdd) > half)" % (name, (expected >> bit) & 1))
+    bench.checks.append("\n".join(lines))
+    bench.check_cells(stop - 0.1)
+    return bench.deck(stop)
+
+
+BENCHES = {"pattern": pattern, "energy": energy, "standby": standby, "slow_read": slow_read}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("-o", "--output", type=Path, help="write here instead of stdout")
+    args = parser.parse_args()
+    text = BENCHES[args.bench]()
+    if args.output:
+        args.output.write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()
