@@ -54,10 +54,6 @@ build/rtl/sequencer.json: rtl/sequencer.sv rtl/synth.ys
 build/rtl/sequencer.spice: build/rtl/sequencer.json rtl/json2spice.py
 	$(PYTHON) rtl/json2spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice $< > $@.tmp && mv $@.tmp $@
 
-.PHONY: check-json2spice
-check-json2spice:
-	$(PYTHON) -m unittest discover -s tests -p 'test_json2spice.py'
-
 # tests: the scripts' own unit tests, then every signoff configuration
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v

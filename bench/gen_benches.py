@@ -168,7 +168,7 @@ class Bench:
             edge = self.clock.rise(op.edge)
             lines.append("let ready_%d = %d" % (index, SENTINEL))
             lines.append("meas tran ready_%d find v(ready) at=%.7gn" % (index, edge - 0.2))
-            lines.append("let errors = errors + (ready_%d < half)" % index)
+            lines.append("let errors = errors + (ready_%d lt half)" % index)
             if op.kind == "w":
                 store(self.state, op.row, op.column, op.data)
                 continue
@@ -181,27 +181,27 @@ class Bench:
             lines.append("meas tran tclk_%s when v(clk)=$&half rise=1 td=%.7gn" % (tag, edge - 1.0))
             lines.append("let tsae_%s = %d" % (tag, SENTINEL))
             lines.append("meas tran tsae_%s when v(xdut.sae)=$&half rise=1 td=%.7gn" % (tag, edge))
-            lines.append("let errors = errors + (tclk_%s = %d) + (tsae_%s = %d)" % (tag, SENTINEL, tag, SENTINEL))
+            lines.append("let errors = errors + (tclk_%s eq %d) + (tsae_%s eq %d)" % (tag, SENTINEL, tag, SENTINEL))
             for bit in range(BITS):
                 level = (expected >> bit) & 1
                 name = "%s_%d" % (tag, bit)
                 lines.append("let q_%s = -1" % name)
                 lines.append("meas tran q_%s find v(q%d) at=%.7gn" % (name, bit, sample))
-                lines.append("let errors = errors + (abs(q_%s - %d * vdd) > half)" % (name, level))
+                lines.append("let errors = errors + (abs(q_%s - %d * vdd) gt half)" % (name, level))
                 lines.append("let dl_%s = 100" % name)
                 lines.append("let dlb_%s = 100" % name)
                 lines.append("meas tran dl_%s find v(xdut.xbit%d.dl) at=$&tsae_%s" % (name, bit, tag))
                 lines.append("meas tran dlb_%s find v(xdut.xbit%d.dlb) at=$&tsae_%s" % (name, bit, tag))
-                lines.append("let errors = errors + (dl_%s = 100) + (dlb_%s = 100)" % (name, name))
+                lines.append("let errors = errors + (dl_%s eq 100) + (dlb_%s eq 100)" % (name, name))
                 lines.append("let differential = %d * (dl_%s - dlb_%s)" % (1 if level else -1, name, name))
-                lines.append("if differential < smallest_%s" % mode)
+                lines.append("if differential lt smallest_%s" % mode)
                 lines.append("  let smallest_%s = differential" % mode)
                 lines.append("end")
                 if index in skip_access:
                     continue
                 lines.append("let tq_%s = %d" % (name, SENTINEL))
                 lines.append("meas tran tq_%s when v(q%d)=$&half cross=1 td=$&tclk_%s" % (name, bit, tag))
-                lines.append("if tq_%s - tclk_%s > slowest_%s" % (name, tag, mode))
+                lines.append("if tq_%s - tclk_%s gt slowest_%s" % (name, tag, mode))
                 lines.append("  let slowest_%s = tq_%s - tclk_%s" % (mode, name, tag))
                 lines.append("end")
         self.checks.append("\n".join(lines))
@@ -215,7 +215,7 @@ class Bench:
                 name = "c_%d_%d" % (row, column)
                 lines.append("let %s = -1" % name)
                 lines.append("meas tran %s find v(%s.q) at=%.7gn" % (name, cell_name(row, column), at_ns))
-                lines.append("let %s = %s + (abs(%s - %d * vdd) > half)"
+                lines.append("let %s = %s + (abs(%s - %d * vdd) gt half)"
                              % (counter, counter, name, self.state[row][column]))
         self.checks.append("\n".join(lines))
 
@@ -411,7 +411,7 @@ def slow_read():
             name = "late_%d_%d" % (index, bit)
             lines.append("let %s = -1" % name)
             lines.append("meas tran %s find v(q%d) at=%.7gn" % (name, bit, late))
-            lines.append("let errors = errors + (abs(%s - %d * vdd) > half)" % (name, (expected >> bit) & 1))
+            lines.append("let errors = errors + (abs(%s - %d * vdd) gt half)" % (name, (expected >> bit) & 1))
     bench.checks.append("\n".join(lines))
     bench.check_cells(stop - 0.1)
     return bench.deck(stop)

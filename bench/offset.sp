@@ -1,0 +1,79 @@
+sense amplifier input offset by DC sweep to the latch input trip
+
+.param lowpower=0
+.param vddp={vdd-0.03}
+
+* supplies and control, each through a source resistance
+Vvdd vdd 0 {vdd}
+Vvddp vddp_source 0 {vddp}
+Rvddp vddp_source vddp 2
+Vlp lp_source 0 {lowpower*vddp}
+Rlp lp_source lp 300
+Vsae sae_source 0 {vddp}
+Rsae sae_source sae 300
+Vlat lat_source 0 {vddp}
+Rlat lat_source lat_en 300
+Vsel sel_source 0 {vddp}
+Rsel sel_source sel0 300
+Rselb selb0 0 300
+Rsel1 sel1 0 300
+Rsel2 sel2 0 300
+Rsel3 sel3 0 300
+Rselb1 sel_source selb1 300
+Rselb2 sel_source selb2 300
+Rselb3 sel_source selb3 300
+
+* bias and precharge level
+Xbias lp vbn vbc vbo vddp 0 sa_bias
+Xvpre vbo vpre vddp 0 vpre_gen
+
+* bitline differential around VPRE plus a common-mode step
+Vdiff diff 0 0
+Vshift shift 0 0
+Ecm cm shift vpre 0 1
+Ebl bl_source cm diff 0 0.5
+Eblb blb_source cm diff 0 -0.5
+Rbl bl_source bl0 300
+Rblb blb_source blb0 300
+Cbl0 bl0 0 20f
+Cblb0 blb0 0 20f
+Rbl1 vpre bl1 300
+Rbl2 vpre bl2 300
+Rbl3 vpre bl3 300
+Rblb1 vpre blb1 300
+Rblb2 vpre blb2 300
+Rblb3 vpre blb3 300
+
+* mux, data lines, sense amplifier and latch
+Xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vddp 0 column_mux
+Cwire_dl dl 0 20f
+Cwire_dlb dlb 0 20f
+Xsense dl dlb sense_out sae vbn vbc vddp 0 sense_amp
+Xlatch sense_out lat_en q vddp 0 data_latch
+Cq q 0 10f
+
+.option method=gear reltol=1e-4
+.csparam vhalf={vddp/2}
+
+.control
+set num_threads=1
+save v(sense_out) v(vpre)
+dc Vdiff -40m 40m 0.25m
+meas dc trip when v(sense_out)=vhalf
+let offset = trip*1000
+echo "offset_mv = $&offset"
+
+* operating point at the trip
+alter Vdiff dc = $&trip
+op
+let pair_margin_p = @n.xsense.xm1.nsg13_lv_nmos[vds] - @n.xsense.xm1.nsg13_lv_nmos[vdss]
+let pair_margin_n = @n.xsense.xm2.nsg13_lv_nmos[vds] - @n.xsense.xm2.nsg13_lv_nmos[vdss]
+let pair_margin = 1000*min(pair_margin_p, pair_margin_n)
+let tail_margin = 1000*(@n.xsense.xm6.nsg13_lv_nmos[vds] - @n.xsense.xm6.nsg13_lv_nmos[vdss])
+let cascode_margin = 1000*(@n.xsense.xm5.nsg13_lv_nmos[vds] - @n.xsense.xm5.nsg13_lv_nmos[vdss])
+echo "pair_vds_margin_mv = $&pair_margin"
+echo "tail_vds_margin_mv = $&tail_margin"
+echo "cascode_vds_margin_mv = $&cascode_margin"
+echo "vpre_v = $&v(vpre)"
+.endc
+.end

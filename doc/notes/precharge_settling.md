@@ -1,0 +1,7 @@
+# Precharge settling at ss
+
+With 1 um precharge devices and a 0.5 um equalizer, a bitline that a read had pulled to 0 V was still 14 mV from VPRE at the end of its 5 ns precharge cycle at ss 1.08 V 0 C, and the selected data line 20 mV. The budget is 10 mV.
+
+The precharge devices see only VPRE as gate drive (their sources sit at VPRE and PRE_B is at 0 V), about 0.3 V of overdrive at ss and 0 C, and the selected column also restores its data lines through the mux. The devices were doubled to 2 um (two fingers) and the equalizer to 1 um. In the column testbench the worst node is then 4.3 mV from VPRE at ss and 1.2 mV at sf.
+
+The larger gates add to the PRE_B line, about 5 um of gate per column, which the read energy budget has to carry.
