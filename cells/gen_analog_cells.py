@@ -48,15 +48,18 @@ W = str(Path(__file__).resolve().parent) + "/"
 
 
 sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"),("io","VDDP"),("io","VSS")], [
-    n("M1", "X", "INP", "CS", "VSS", "8u", "1u", 2, "pair: 8 um^2 for 2 mV, weak inversion at 5 uA"),
-    n("M2", "Y", "INN", "CS", "VSS", "8u", "1u", 2, "pair: matched to M1"),
-    p("M3", "Y", "Y", "VDDP", "VDDP", "4u", "1u", 2, "mirror diode: 4 um^2, long for gain"),
-    p("M4", "X", "Y", "VDDP", "VDDP", "4u", "1u", 2, "mirror: matched to M3"),
+    n("M1", "X", "INP", "CS", "VSS", "4u", "0.5u", 2, "pair: 2 um^2 for 3.9 mV of dVth, small source cap"),
+    n("M2", "Y", "INN", "CS", "VSS", "4u", "0.5u", 2, "pair: matched to M1"),
+    p("M3", "Y", "Y", "VDDP", "VDDP", "1u", "0.25u", 1, "mirror diode: W/L 4, small gate load on Y"),
+    p("M4", "X", "Y", "VDDP", "VDDP", "1u", "0.25u", 1, "mirror: matched to M3"),
     n("M5", "CS", "VBC", "T", "VSS", "10u", "0.5u", 2, "cascode: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V"),
     n("M6", "T", "VBN", "SW", "VSS", "10u", "0.5u", 2, "tail: 20 squares, mirrors the sa_bias diodes at 20:1 and 4:1"),
     n("M7", "SW", "SAE", "VSS", "VSS", "2u", "0.13u", 1, "sense enable switch: under 10 mV at the ff tail current"),
-    p("M8", "OUT", "X", "VDDP", "VDDP", "4u", "0.13u", 2, "output inverter: trip above the low-power balanced X"),
-    n("M9", "OUT", "X", "VSS", "VSS", "0.15u", "10u", 1, "weak pull-down raises the trip"),
+    p("M8", "OUT", "X", "VDDP", "VDDP", "1u", "0.25u", 1, "output stage: copy of M3, trips at the balanced X"),
+    n("M9", "OUT", "VBC", "OC", "VSS", "5u", "0.5u", 1, "sink cascode: half of M5"),
+    n("M10", "OC", "VBN", "OS", "VSS", "5u", "0.5u", 1, "sink: half the tail in either mode"),
+    n("M11", "OS", "VDDP", "VSS", "VSS", "1u", "0.13u", 1, "copies the drop of M7 at half current"),
+    n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
 
