@@ -32,7 +32,9 @@ module sequencer #(
     logic [1:0] reset_sync;
     logic reset_clock;
 
-    (* keep *) sg13g2_lgcp_1 reset_gate (.GCLK(reset_clock), .CLK(CLK), .GATE(~reset_sync[1]));
+    // The synchroniser steps on falling CLK edges through a plain NOR. reset_sync[1] rises
+    // while CLK is low, which only shortens the last pulse, and the gated clock then stays low.
+    (* keep *) sg13g2_nor2_1 reset_gate (.Y(reset_clock), .A(CLK), .B(reset_sync[1]));
 
     always_ff @(posedge reset_clock or negedge RST_N)
         if (!RST_N) reset_sync <= '0;
@@ -46,18 +48,22 @@ module sequencer #(
     logic active, sense;
     logic [WaitBits-1:0] wait_count;
 
-    logic ready, accept, waiting, hold;
+    logic accept, waiting, hold;
     logic request_clock, data_clock, wait_clock;
 
-    assign ready = reset_sync[1] & ~active;
-    assign accept = CE & ready;
+    (* keep *) sg13g2_nor2b_1 ready_gate (.Y(READY), .A(active), .B_N(reset_sync[1]));
+    assign accept = CE & READY;
     assign waiting = active & lowpower & ~write;
-    assign hold = waiting & (wait_count != WaitBits'(LP_WAIT));
+    assign hold = waiting & (wait_count != '0);
 
     // clock gates
     (* keep *) sg13g2_lgcp_1 request_gate (.GCLK(request_clock), .CLK(CLK), .GATE(accept));
     (* keep *) sg13g2_lgcp_1 data_gate (.GCLK(data_clock), .CLK(request_clock), .GATE(WE));
-    (* keep *) sg13g2_lgcp_1 wait_gate (.GCLK(wait_clock), .CLK(CLK), .GATE(waiting));
+
+    // The wait counter steps on falling edges through a plain NOR, because waiting only
+    // changes while CLK is high. It counts 1, 2, 0 at the falling edges of a low-power read,
+    // and the access ends at the rising edge that finds it back at 0.
+    (* keep *) sg13g2_nor2_1 wait_gate (.Y(wait_clock), .A(CLK), .B(~waiting));
 
     // request registers
     always_ff @(posedge request_clock or negedge RST_N)
@@ -88,48 +94,34 @@ module sequencer #(
         if (!RST_N) active <= 1'b0;
         else active <= accept | hold;
 
-    // a latch open while CLK is low costs less clock energy than a falling-edge flop
-    (* keep *) sg13g2_dllrq_1 sense_latch (.Q(sense), .D(active & ~write), .GATE_N(CLK), .RESET_B(RST_N));
+    // A latch open while CLK is low costs less clock energy than a falling-edge flop. Its input
+    // takes READY for ~active, which saves an inverter on the busiest net.
+    (* keep *) sg13g2_dllrq_1 sense_latch (.Q(sense), .D(~(READY | write)), .GATE_N(CLK), .RESET_B(RST_N));
 
     // control edges
-    logic latch_on, active_late0, active_late1, drive, latch_held, wordline_on;
-    logic sense_on, write_on, wordline_held, precharge_off;
+    logic active_late, wordline_held, precharge_on;
 
-    (* keep *) sg13g2_and2_1 latch_gate (.X(latch_on), .A(sense), .B(active));
+    (* keep *) sg13g2_and2_1 latch_gate (.X(LAT_EN), .A(sense), .B(active));
 
-    // WL_EN and WDE rise two delay cells after the access starts, so the new row and column
-    // decodes (about 0.3 ns downstream) have settled before a cell or a data line is driven
-    (* keep *) sg13g2_dlygate4sd3_1 start_delay0 (.X(active_late0), .A(active));
-    (* keep *) sg13g2_dlygate4sd3_1 start_delay1 (.X(active_late1), .A(active_late0));
-    (* keep *) sg13g2_and2_1 drive_gate (.X(drive), .A(active), .B(active_late1));
-
-    // the wordline and SAE are held one delay cell past LAT_EN falling, so Q is latched before
-    // the bitlines move
-    (* keep *) sg13g2_dlygate4sd3_1 latch_delay (.X(latch_held), .A(LAT_EN));
-    (* keep *) sg13g2_or2_1 wordline_gate (.X(wordline_on), .A(drive), .B(latch_held));
-    (* keep *) sg13g2_and2_1 sense_gate (.X(sense_on), .A(sense), .B(wordline_on));
-    (* keep *) sg13g2_and2_1 write_gate (.X(write_on), .A(write), .B(drive));
+    // WL_EN is the access state delayed by two cells. Its rise waits for the new row and column
+    // decodes (about 0.3 ns downstream), and its fall comes well after LAT_EN, which falls
+    // straight from the state, so Q is latched before the bitlines move. SAE and WDE follow it.
+    (* keep *) sg13g2_dlygate4sd3_1 start_delay (.X(active_late), .A(active));
+    (* keep *) sg13g2_dlygate4sd3_1 wordline_delay (.X(WL_EN), .A(active_late));
+    (* keep *) sg13g2_and2_2 sense_gate (.X(SAE), .A(sense), .B(WL_EN));
+    (* keep *) sg13g2_and2_1 write_gate (.X(WDE), .A(write), .B(WL_EN));
 
     // precharge resumes one delay cell after WL_EN falls, to let the wordline drivers turn off
-    (* keep *) sg13g2_dlygate4sd3_1 precharge_delay (.X(wordline_held), .A(WL_EN));
-    (* keep *) sg13g2_or2_1 precharge_gate (.X(precharge_off), .A(active), .B(wordline_held));
+    (* keep *) sg13g2_dlygate4sd1_1 precharge_delay (.X(wordline_held), .A(WL_EN));
+    (* keep *) sg13g2_nor2_1 precharge_gate (.Y(precharge_on), .A(active), .B(wordline_held));
 
-    // output drivers
-    (* keep *) sg13g2_buf_8 pre_b_driver (.X(PRE_B), .A(precharge_off));
-    (* keep *) sg13g2_buf_4 sae_driver (.X(SAE), .A(sense_on));
-    (* keep *) sg13g2_buf_2 lat_en_driver (.X(LAT_EN), .A(latch_on));
-    (* keep *) sg13g2_buf_2 wl_en_driver (.X(WL_EN), .A(wordline_on));
-    (* keep *) sg13g2_buf_2 wde_driver (.X(WDE), .A(write_on));
-    (* keep *) sg13g2_buf_2 ready_driver (.X(READY), .A(ready));
-    (* keep *) sg13g2_buf_1 lps_driver (.X(LPS), .A(lowpower));
+    // PRE_B driver
+    (* keep *) sg13g2_inv_4 pre_b_driver (.Y(PRE_B), .A(precharge_on));
 
-    for (genvar i = 0; i < 4; i++) begin : g_row
-        (* keep *) sg13g2_buf_2 ra_driver (.X(RA[i]), .A(row[i]));
-        (* keep *) sg13g2_buf_1 dw_driver (.X(DW[i]), .A(data[i]));
-    end
-
-    for (genvar i = 0; i < 2; i++) begin : g_column
-        (* keep *) sg13g2_buf_2 ca_driver (.X(CA[i]), .A(column[i]));
-    end
+    // the request flops drive their lines directly
+    assign LPS = lowpower;
+    assign RA = row;
+    assign CA = column;
+    assign DW = data;
 
 endmodule
