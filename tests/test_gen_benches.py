@@ -1,0 +1,259 @@
+"""Short tests of the whole-macro bench measurements, run by ngspice on a macro of ideal sources."""
+
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import gen_benches as gen  # noqa: E402
+
+VPRE = 1.0      # V, data lines before a read
+NGSPICE = shutil.which("ngspice")
+
+
+def pwl(name, node, points):
+    text = " ".join("%.7gn %s" % (time, value) for time, value in points)
+    return gen.wrap("V%s %s 0 pwl(%s)" % (name, node, text))
+
+
+def logic(points):
+    return [(time, "{vdd}" if level else "0") for time, level in gen.steps(points)]
+
+
+class Stub:
+    """Macro of ideal PWL sources on the nodes the benches measure, with a bench that requests the same reads."""
+
+    def __init__(self, contents, q_start, periods=9):
+        self.clock = gen.Clock([gen.PERIOD] * periods)
+        self.bench = gen.Bench("stub", self.clock, contents)
+        self.cells = [row[:] for row in contents]
+        self.q = [[(0.0, (q_start >> bit) & 1)] for bit in range(gen.BITS)]
+        self.ready = [(0.0, 1)]
+        self.sae = [(0.0, 0)]
+        self.lines = {(kind, bit): [(0.0, VPRE)] for kind in ("dl", "dlb") for bit in range(gen.BITS)}
+        self.missing = set()
+
+    def write(self, row, column, data, edge):
+        self.bench.request("w", row, column, data, False, edge)
+        gen.store(self.cells, row, column, data)
+
+    def read(self, row, column, edge, access, differential, lowpower=False):
+        """Q bit b settles `access[b]` ns after the clock, and the data lines part by `differential[b]` V at SAE."""
+        self.bench.request("r", row, column, 0, lowpower, edge)
+        word = gen.word_of(self.cells, row, column)
+        rise = self.clock.rise(edge)
+        sae = rise + (4.0 if lowpower else 0.8)
+        self.sae += [(sae, 1), (sae + 1.0, 0)]
+        for bit in range(gen.BITS):
+            level = (word >> bit) & 1
+            self.q[bit].append((rise + access[bit], level))
+
+            # the falling line passes VPRE - differential exactly at the SAE 50% point
+            falling = self.lines[("dlb" if level else "dl", bit)]
+            falling += [(sae - 0.45, VPRE), (sae + 0.55, VPRE - 2 * differential[bit]),
+                        (sae + 1.5, VPRE - 2 * differential[bit]), (sae + 1.6, VPRE)]
+
+    def netlist(self):
+        pins = " ".join(gen.PINS[:-1] + ["vss"])
+        parts = [".param vdd=1.2", "", ".subckt pomra " + pins]
+        parts += [pwl("q%d" % bit, "q%d" % bit, logic(self.q[bit])) for bit in range(gen.BITS)]
+        parts.append(pwl("ready", "ready", logic(self.ready)))
+        if "sae" not in self.missing:
+            parts.append(pwl("sae", "sae", logic(self.sae)))
+        parts += ["Xbit%d vss stub_bit%d" % (bit, bit) for bit in range(gen.BITS)]
+        parts += ["Xarray vss stub_array", ".ends", ""]
+
+        for bit in range(gen.BITS):
+            parts.append(".subckt stub_bit%d vss" % bit)
+            for kind in ("dl", "dlb"):
+                if "%s%d" % (kind, bit) not in self.missing:
+                    parts.append(pwl(kind, kind, [(t, "%.6g" % v) for t, v in sorted(self.lines[(kind, bit)])]))
+            parts += [".ends", ""]
+
+        # a cell's node q sits on its stored level; the resistor leaves room for the .ic lines
+        for level in (0, 1):
+            parts += [".subckt stub_cell%d vss" % level, "Vq source vss %s" % ("{vdd}" if level else "0"),
+                      "Rq source q 1k", "Rqb qb vss 1k", ".ends"]
+        parts.append(".subckt stub_array vss")
+        parts += ["Xr%dc%d vss stub_cell%d" % (row, column, self.cells[row][column])
+                  for row in range(gen.ROWS) for column in range(gen.COLUMNS)]
+        parts += [".ends", ""]
+        return "\n".join(parts)
+
+    def measure(self, stop):
+        """The pattern bench's checks and figures on the stub; returns the printed figures and the log."""
+        bench = self.bench
+        bench.includes = self.netlist()
+        bench.check_reads()
+        bench.check_cells(stop - 0.1)
+        bench.figures += ["access_fast_ns", "access_lowpower_ns",
+                          "bitline_differential_fast_mv", "bitline_differential_lowpower_mv"]
+        gen.mode_figures(bench)
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "deck.sp").write_text(bench.deck(stop))
+            run = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=60)
+        log = run.stdout + run.stderr
+        figures = {}
+        for name, value in re.findall(r"^(\w+) = (\S+)\s*$", run.stdout, re.MULTILINE):
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+        return figures, log
+
+
+def pattern_limits():
+    specs = tomllib.loads((ROOT / "signoff/pomra.limits.toml").read_text())["spec"]
+    return [(spec["figure"].split(".", 1)[1], spec.get("min"), spec.get("max")) for spec in specs
+            if spec["figure"].startswith("pattern.") and not spec.get("stretch")]
+
+
+def passes(figures):
+    for name, low, high in pattern_limits():
+        if name not in figures:
+            return False
+        if (low is not None and figures[name] < low) or (high is not None and figures[name] > high):
+            return False
+    return True
+
+
+def two_words():
+    """Word 0 of row 0 holds A and word 1 of row 1 holds 5, so every Q bit flips on each read."""
+    contents = gen.random_contents(seed=3)
+    gen.store(contents, 0, 0, 0xA)
+    gen.store(contents, 1, 1, 0x5)
+    return contents
+
+
+FAST_ACCESS = [1.2, 1.5, 1.7, 1.3]
+FAST_DIFFERENTIAL = [0.120, 0.090, 0.150, 0.110]
+LOWPOWER_ACCESS = [11.4, 13.6, 12.2, 10.8]     # past the second cycle, inside the fourth
+LOWPOWER_DIFFERENTIAL = [0.060, 0.075, 0.045, 0.050]
+
+
+def known_reads(stub):
+    """A fast read at edge 2 and a low-power read at edge 4; returns the stop time."""
+    stub.read(0, 0, 2, FAST_ACCESS, FAST_DIFFERENTIAL)
+    stub.read(1, 1, 4, LOWPOWER_ACCESS, LOWPOWER_DIFFERENTIAL, lowpower=True)
+    return stub.clock.rise(8) + 1.0
+
+
+@unittest.skipIf(NGSPICE is None, "ngspice not found")
+class MeasurementTest(unittest.TestCase):
+    def assert_clean_figures(self, figures, log):
+        self.assertIn("errors", figures, log)
+        self.assertEqual(figures["errors"], 0, log)
+
+    def test_known_answer(self):
+        stub = Stub(two_words(), q_start=0x5)
+        figures, log = stub.measure(known_reads(stub))
+        self.assert_clean_figures(figures, log)
+        self.assertAlmostEqual(figures["access_fast_ns"], max(FAST_ACCESS), delta=0.003)
+        self.assertAlmostEqual(figures["access_lowpower_ns"], max(LOWPOWER_ACCESS), delta=0.003)
+        self.assertAlmostEqual(figures["bitline_differential_fast_mv"], 1e3 * min(FAST_DIFFERENTIAL), delta=1)
+        self.assertAlmostEqual(figures["bitline_differential_lowpower_mv"], 1e3 * min(LOWPOWER_DIFFERENTIAL),
+                               delta=1)
+        self.assertTrue(passes(figures))
+
+    def test_worst_read_in_either_order(self):
+        slow, quick = [1.4, 2.1, 1.9, 1.6], [1.1, 1.3, 1.2, 1.0]
+        narrow, wide = [0.080, 0.050, 0.070, 0.060], [0.140, 0.120, 0.130, 0.150]
+        slow_lowpower, quick_lowpower = [8.2, 9.4, 7.7, 8.8], [5.5, 6.0, 5.2, 5.8]
+        for first, second in ((0, 1), (1, 0)):
+            with self.subTest(first_word=first):
+                stub = Stub(two_words(), q_start=0x5, periods=15)
+                fast = [(slow, narrow), (quick, wide)]
+                lowpower = [(slow_lowpower, narrow), (quick_lowpower, wide)]
+                stub.read(0, 0, 2, *fast[first])
+                stub.read(1, 1, 4, *fast[second])
+                stub.read(0, 0, 6, *lowpower[first], lowpower=True)
+                stub.read(1, 1, 10, *lowpower[second], lowpower=True)
+                figures, log = stub.measure(stub.clock.rise(14) + 1.0)
+                self.assert_clean_figures(figures, log)
+                self.assertAlmostEqual(figures["access_fast_ns"], max(slow), delta=0.003)
+                self.assertAlmostEqual(figures["access_lowpower_ns"], max(slow_lowpower), delta=0.003)
+                self.assertAlmostEqual(figures["bitline_differential_fast_mv"], 1e3 * min(narrow), delta=1)
+                self.assertAlmostEqual(figures["bitline_differential_lowpower_mv"], 1e3 * min(narrow), delta=1)
+
+    def test_errors_counted_exactly(self):
+        def clean(stub):
+            pass
+
+        def wrong_q(stub):
+            # bit 1 drops back after the fast read, bit 2 stays low through the low-power read
+            stub.q[1].append((stub.clock.rise(3) + 1.0, 0))
+            stub.q[2][-1] = (stub.q[2][-1][0], 0)
+
+        def ready_low(stub):
+            stub.ready += [(stub.clock.rise(4) - 1.0, 0), (stub.clock.rise(4) + 1.0, 1)]
+
+        def wrong_cells(stub):
+            for row, column in ((3, 7), (9, 0), (15, 15)):
+                stub.cells[row][column] ^= 1
+
+        for break_stub, count in ((clean, 0), (wrong_q, 2), (ready_low, 1), (wrong_cells, 3)):
+            with self.subTest(case=break_stub.__name__):
+                stub = Stub(two_words(), q_start=0x5)
+                stop = known_reads(stub)
+                break_stub(stub)
+                figures, log = stub.measure(stop)
+                self.assertIn("errors", figures, log)
+                self.assertEqual(figures["errors"], count, log)
+                self.assertEqual(passes(figures), count == 0)
+
+    def test_read_past_the_end_counts_every_measurement(self):
+        # READY, clock, SAE, four Q samples and eight data line values
+        stub = Stub(two_words(), q_start=0x5, periods=10)
+        stop = known_reads(stub)
+        stub.read(0, 0, 9, FAST_ACCESS, FAST_DIFFERENTIAL)
+        figures, log = stub.measure(stop)
+        self.assertIn("errors", figures, log)
+        self.assertEqual(figures["errors"], 15, log)
+
+    def test_cells_follow_writes(self):
+        contents = two_words()
+        for stale, count in ((False, 0), (True, 2)):
+            with self.subTest(stale=stale):
+                stub = Stub(contents, q_start=0x5)
+                stub.write(7, 2, gen.word_of(contents, 7, 2) ^ 0xF, 1)
+                if stale:
+                    stub.cells[7][gen.array_column(2, 0)] ^= 1
+                    stub.cells[7][gen.array_column(2, 3)] ^= 1
+                figures, log = stub.measure(known_reads(stub))
+                self.assertIn("errors", figures, log)
+                self.assertEqual(figures["errors"], count, log)
+
+    def test_broken_stub_cannot_pass(self):
+        def no_sae(stub):
+            stub.missing.add("sae")
+
+        def no_data_line(stub):
+            stub.missing.add("dlb2")
+
+        def q_stuck(stub):
+            # bit 0 never leaves its start level, so it is wrong after the fast read
+            stub.q[0] = stub.q[0][:1]
+
+        def q_before_clock(stub):
+            # bit 2 settles between the fast read's sample and the next clock edge, so it is right
+            # when sampled but has no crossing to time
+            stub.q[2][-1] = (stub.clock.rise(4) - 0.08, stub.q[2][-1][1])
+
+        for garble in (no_sae, no_data_line, q_stuck, q_before_clock):
+            with self.subTest(case=garble.__name__):
+                stub = Stub(two_words(), q_start=0x5)
+                stop = known_reads(stub)
+                garble(stub)
+                figures, log = stub.measure(stop)
+                self.assertFalse(passes(figures), "%s\n%s" % (figures, log))
+
+
+if __name__ == "__main__":
+    unittest.main()
