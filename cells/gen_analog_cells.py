@@ -50,15 +50,15 @@ W = str(Path(__file__).resolve().parent) + "/"
 sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"),("io","VDDP"),("io","VSS")], [
     n("M1", "X", "INP", "CS", "VSS", "4u", "0.5u", 2, "pair: 2 um^2 for 3.9 mV of dVth, small source cap"),
     n("M2", "Y", "INN", "CS", "VSS", "4u", "0.5u", 2, "pair: matched to M1"),
-    p("M3", "Y", "Y", "VDDP", "VDDP", "1u", "0.25u", 1, "mirror diode: W/L 4, small gate load on Y"),
-    p("M4", "X", "Y", "VDDP", "VDDP", "1u", "0.25u", 1, "mirror: matched to M3"),
+    p("M3", "Y", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror diode: W/L 16 lowers V_SG and lifts the pair's upper edge"),
+    p("M4", "X", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror: matched to M3"),
     n("M5", "CS", "VBC", "T", "VSS", "10u", "0.5u", 2, "cascode: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V"),
     n("M6", "T", "VBN", "SW", "VSS", "10u", "0.5u", 2, "tail: 20 squares, mirrors the sa_bias diodes at 20:1 and 4:1"),
     n("M7", "SW", "SAE", "VSS", "VSS", "2u", "0.13u", 1, "sense enable switch: under 10 mV at the ff tail current"),
-    p("M8", "OUT", "X", "VDDP", "VDDP", "1u", "0.25u", 1, "output stage: copy of M3, trips at the balanced X"),
-    n("M9", "OUT", "VBC", "OC", "VSS", "5u", "0.5u", 1, "sink cascode: half of M5"),
-    n("M10", "OC", "VBN", "OS", "VSS", "5u", "0.5u", 1, "sink: half the tail in either mode"),
-    n("M11", "OS", "VDDP", "VSS", "VSS", "1u", "0.13u", 1, "copies the drop of M7 at half current"),
+    p("M8", "OUT", "X", "VDDP", "VDDP", "2u", "0.25u", 1, "output stage: half of M3, trips at the balanced X"),
+    n("M9", "OUT", "VBC", "OC", "VSS", "2.5u", "0.5u", 1, "sink cascode: a quarter of M5"),
+    n("M10", "OC", "VBN", "OS", "VSS", "2.5u", "0.5u", 1, "sink: a quarter of the tail in either mode"),
+    n("M11", "OS", "VDDP", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
     n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
@@ -78,7 +78,7 @@ bias = sch([("i","LP"),("o","VBN"),("o","VBC"),("o","VBO"),("io","VDDP"),("io","
     n("M11", "NBL", "NBL", "VSS", "VSS", "2.5u", "0.5u", 1, "low-power diode: tail W/L over 4"),
     p("M12", "VBC", "PREF", "VDDP", "VDDP", "0.5u", "2u", 1, "0.25 uA into the cascode bias diode"),
     n("M13", "VBC", "VBC", "NC", "VSS", "0.15u", "0.5u", 1, "cascode bias diode at the cascode length"),
-    n("M18", "NC", "VBC", "VSS", "VSS", "0.15u", "6u", 1, "sets the tail at V_DSsat + 50 mV"),
+    n("M18", "NC", "VBC", "VSS", "VSS", "0.15u", "6.5u", 1, "sets the tail at V_DSsat + 10 mV (fs) to 60 mV (sf)"),
     n("M14", "VBN", "LPB", "NBF", "VSS", "0.5u", "0.13u", 1, "fast line select"),
     n("M15", "VBN", "LP", "NBL", "VSS", "0.5u", "0.13u", 1, "low-power line select"),
     p("M16", "LPB", "LP", "VDDP", "VDDP", "0.3u", "0.13u", 1, ""),
@@ -90,8 +90,8 @@ bias = sch([("i","LP"),("o","VBN"),("o","VBC"),("o","VBO"),("io","VDDP"),("io","
 open(W+"sa_bias.sch","w").write(bias)
 
 vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
-    p("M1", "NR", "NR", "VDDP", "VDDP", "0.6u", "1u", 1, "replica of the mirror diode at its fast-mode density"),
-    n("M2", "VR", "VR", "NR", "NR", "6u", "1u", 2, "replica of the pair at 1/15 of its density, isolated"),
+    p("M1", "NR", "NR", "VDDP", "VDDP", "0.5u", "0.25u", 1, "replica of the mirror diode at its fast-mode density and length"),
+    n("M2", "VR", "VR", "NR", "NR", "2.2u", "0.5u", 2, "replica of the pair at its length and 1/12 of its density, isolated"),
     dict(t="iso", name="D1", iso="NR", nw="VDDP", sub="VSS", w="20u", l="6u", why="isolated p-well of M2"),
     n("M3", "NR", "VBO", "VSS", "VSS", "2u", "1u", 1, "replica sink, 1 uA"),
     n("M4", "PB", "VBO", "VSS", "VSS", "1u", "1u", 1, ""),
@@ -104,7 +104,7 @@ vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     n("M11", "OT", "VBO", "VSS", "VSS", "1u", "1u", 1, "OTA tail, 0.5 uA, low gm for phase margin"),
     p("M12", "VPRE", "PG", "VDDP", "VDDP", "10u", "0.13u", 2, "pass device, sources only"),
     n("M13", "VPRE", "VBO", "VSS", "VSS", "4u", "1u", 1, "bleed, 2 uA"),
-    c("C1", "PG", "VPRE", "30u", "30u", "Miller compensation, 45 deg at the bleed current alone"),
+    c("C1", "PG", "VPRE", "26u", "26u", "Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us"),
     c("C2", "VPRE", "VSS", "58u", "58u", "VPRE decap for the precharge burst"),
 ])
 open(W+"vpre_gen.sch","w").write(vpre)

@@ -92,12 +92,12 @@ C {lab_pin.sym} 540 590 0 1 {name=l52 lab=VBC}
 C {lab_pin.sym} 540 650 0 1 {name=l53 lab=NC}
 C {lab_pin.sym} 540 620 0 1 {name=l54 lab=VSS}
 T {cascode bias diode at the cascode length} 560 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 620 0 0 {name=M18 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 620 0 0 {name=M18 l=6.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 620 0 0 {name=l55 lab=VBC}
 C {lab_pin.sym} 860 590 0 1 {name=l56 lab=NC}
 C {lab_pin.sym} 860 650 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 860 620 0 1 {name=l58 lab=VSS}
-T {sets the tail at V_DSsat + 50 mV} 880 670 0 0 0.2 0.2 {}
+T {sets the tail at V_DSsat + 10 mV (fs) to 60 mV (sf)} 880 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 620 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 620 0 0 {name=l59 lab=LPB}
 C {lab_pin.sym} 1180 590 0 1 {name=l60 lab=VBN}

@@ -8,18 +8,18 @@ C {ipin.sym} -300 0 0 0 {name=p1 lab=VBO}
 C {opin.sym} -300 100 0 0 {name=p2 lab=VPRE}
 C {iopin.sym} -300 200 0 0 {name=p3 lab=VDDP}
 C {iopin.sym} -300 300 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=M1 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=M1 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l1 lab=NR}
 C {lab_pin.sym} 220 70 0 1 {name=l2 lab=VDDP}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=NR}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VDDP}
-T {replica of the mirror diode at its fast-mode density} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M2 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica of the mirror diode at its fast-mode density and length} 240 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M2 l=0.5u w=2.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 100 0 0 {name=l5 lab=VR}
 C {lab_pin.sym} 540 70 0 1 {name=l6 lab=VR}
 C {lab_pin.sym} 540 130 0 1 {name=l7 lab=NR}
 C {lab_pin.sym} 540 100 0 1 {name=l8 lab=NR}
-T {replica of the pair at 1/15 of its density, isolated} 560 150 0 0 0.2 0.2 {}
+T {replica of the pair at its length and 1/12 of its density, isolated} 560 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 840 100 0 0 {name=D1 model=isolbox l=6u w=20u spiceprefix=X}
 C {lab_pin.sym} 840 40 0 1 {name=l9 lab=NR}
 C {lab_pin.sym} 840 100 0 1 {name=l10 lab=VDDP}
@@ -87,10 +87,10 @@ C {lab_pin.sym} 540 590 0 1 {name=l53 lab=VPRE}
 C {lab_pin.sym} 540 650 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 540 620 0 1 {name=l55 lab=VSS}
 T {bleed, 2 uA} 560 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 620 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 620 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 590 0 1 {name=l56 lab=PG}
 C {lab_pin.sym} 840 650 0 1 {name=l57 lab=VPRE}
-T {Miller compensation, 45 deg at the bleed current alone} 880 670 0 0 0.2 0.2 {}
+T {Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us} 880 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1160 620 0 0 {name=C2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1160 590 0 1 {name=l58 lab=VPRE}
 C {lab_pin.sym} 1160 650 0 1 {name=l59 lab=VSS}

@@ -14,5 +14,18 @@ M12, a 7/0.13 um NMOS with its gate on VBN and its source and drain on SAE, give
 
 The read of a 0 leaves OUT below 0.1 V at the SAE edge, so no glitch reaches the latch.
 
+## Mirror widened for the saturation window
+The mirror was later widened to 4/0.25 um to open the saturation window (see the note on the saturation window), with the output PMOS at half of M3 and the sink at a quarter of the tail. The smaller output stage more than pays for the larger mirror in fast mode. In low-power mode the larger X node costs about 1 ns on a small input, which leaves the 50 mV case just inside the 9 ns of the low-power budget.
+
+| case | before | now |
+|---|---|---|
+| column testbench read of a 1, ss 1.08 V 0 C | 1.24 ns | 1.05 ns |
+| column testbench read of a 1, tt 1.20 V 27 C | 1.29 ns | 1.24 ns |
+| column testbench read of a 1, fs 1.08 V 0 C | 1.41 ns | 1.31 ns |
+| 50 mV at VPRE, fast, ss 1.08 V 0 C | 1.60 ns | 1.35 ns |
+| 50 mV at VPRE, low power, ss 1.08 V 0 C | 7.8 ns | 8.8 ns |
+
+The 50 mV figures come from the offset testbench's circuit with SAE pulsed through 300 Ohm onto 30 fF. They differ from the table above, which used a different source for SAE.
+
 ## Open
-Fast mode misses 1.2 ns at ss, mostly in the first 0.7 ns, while the tail discharges CS and T. The offset sigma rose to 5.2 mV (fast) and 5.9 mV (low power) over 20 samples, above the 5 mV aimed for. The mirror is the main part of that.
+The low-power read of a small input at ss is within 0.2 ns of its budget. Over 100 samples the offset sigma is now 4.1 to 4.4 mV in both modes at every corner.
