@@ -63,7 +63,7 @@ cready ready 0 10f
 
 .control
 set num_threads=1
-save clk pre_b wl_en wde sae lat_en ready lps ra0 ra1 ra3 ca0 ca1 dw0 dw1 dw2 dw3 i(vvddp)
+save clk a1 pre_b wl_en wde sae lat_en ready lps ra0 ra1 ra3 ca0 ca1 dw0 dw1 dw2 dw3 i(vvddp)
 tran 10p 77n
 
 let half = vdd / 2
@@ -94,6 +94,7 @@ if rst_max_sae > half | rst_max_lat_en > half | rst_max_ready > half
 end
 
 * write captured at 22.55 ns, ends at 27.55 ns
+* the request latches pass the address from the falling edge ahead of the accepting edge
 let w_pre_rise = -1
 let w_wl_rise = -1
 let w_wde_rise = -1
@@ -105,8 +106,8 @@ let w_pre_fall = -1
 meas tran w_pre_rise when v(pre_b)=$&half rise=1 from=22n to=27n
 meas tran w_wl_rise when v(wl_en)=$&half rise=1 from=22n to=27n
 meas tran w_wde_rise when v(wde)=$&half rise=1 from=22n to=27n
-meas tran w_ca_rise when v(ca0)=$&half rise=1 from=22n to=27n
-meas tran w_ra_rise when v(ra3)=$&half rise=1 from=22n to=27n
+meas tran w_ca_rise when v(ca0)=$&half rise=1 from=19n to=27n
+meas tran w_ra_rise when v(ra3)=$&half rise=1 from=19n to=27n
 meas tran w_wl_fall when v(wl_en)=$&half fall=1 from=27n to=32n
 meas tran w_wde_fall when v(wde)=$&half fall=1 from=27n to=32n
 meas tran w_pre_fall when v(pre_b)=$&half fall=1 from=27n to=32n
@@ -152,8 +153,9 @@ let r_pre_fall = -1
 let r_ready_rise = -1
 meas tran r_pre_rise when v(pre_b)=$&half rise=1 from=32n to=35n
 meas tran r_wl_rise when v(wl_en)=$&half rise=1 from=32n to=35n
-meas tran r_ra_fall when v(ra1)=$&half fall=1 from=32n to=35n
-meas tran r_ca_rise when v(ca1)=$&half rise=1 from=32n to=35n
+meas tran r_ra_fall when v(ra1)=$&half fall=1 from=29n to=35n
+meas tran r_ca_rise when v(ca1)=$&half rise=1 from=29n to=35n
+meas tran r_a_rise when v(a1)=$&half rise=1 from=29n to=35n
 meas tran r_sae_rise when v(sae)=$&half rise=1 from=32n to=37.5n
 meas tran r_lat_rise when v(lat_en)=$&half rise=1 from=32n to=37.5n
 meas tran r_lat_fall when v(lat_en)=$&half fall=1 from=37n to=42n
@@ -161,6 +163,12 @@ meas tran r_wl_fall when v(wl_en)=$&half fall=1 from=37n to=42n
 meas tran r_sae_fall when v(sae)=$&half fall=1 from=37n to=42n
 meas tran r_pre_fall when v(pre_b)=$&half fall=1 from=37n to=42n
 meas tran r_ready_rise when v(ready)=$&half rise=1 from=37n to=42n
+let r_pre_rise_time = -1
+let r_pre_fall_time = -1
+let pre_b_low = 0.1 * vdd
+let pre_b_high = 0.9 * vdd
+meas tran r_pre_rise_time trig v(pre_b) val=$&pre_b_low rise=1 td=32n targ v(pre_b) val=$&pre_b_high rise=1 td=32n
+meas tran r_pre_fall_time trig v(pre_b) val=$&pre_b_high fall=1 td=37n targ v(pre_b) val=$&pre_b_low fall=1 td=37n
 meas tran r_max_wde max v(wde) from=32n to=42n
 meas tran r_max_ready max v(ready) from=33.5n to=37.5n
 if r_pre_rise < 0 | r_wl_rise < 0 | r_sae_rise < 0 | r_lat_rise < 0 | r_ra_fall < 0 | r_ca_rise < 0
@@ -186,6 +194,20 @@ end
 if r_max_wde > half | r_max_ready > half
   let errors = errors + 1
   echo "error: WDE or READY high in a read"
+end
+
+* the address lines change only after WL_EN and WDE have fallen
+let w_ra_next = -1
+let w_ca_next = -1
+let r_ra_next = -1
+let r_ca_next = -1
+meas tran w_ra_next when v(ra3)=$&half fall=1 from=27n to=35n
+meas tran w_ca_next when v(ca0)=$&half fall=1 from=27n to=35n
+meas tran r_ra_next when v(ra1)=$&half rise=1 from=37n to=45n
+meas tran r_ca_next when v(ca1)=$&half fall=1 from=37n to=45n
+if w_ra_next < w_wl_fall | w_ca_next < w_wde_fall | r_ra_next < r_wl_fall | r_ca_next < r_wl_fall
+  let errors = errors + 1
+  echo "error: address changes while WL_EN or WDE is high"
 end
 
 * write data holds through reads although D changed at 30 ns
@@ -228,8 +250,9 @@ if l_min_sae < half | l_min_lat_en < half | l_min_wl_en < half | l_lps < half
   echo "error: low-power read drops SAE, LAT_EN, WL_EN or LPS"
 end
 
-* energy of the second fast read, 42.55 to 52.55 ns
-meas tran read_charge integ i(vvddp) from=42.55n to=52.55n
+* energy of the second fast read, from the falling edge that opens the request latches to the
+* one after the access, 40 to 50 ns
+meas tran read_charge integ i(vvddp) from=40n to=50n
 let sequencer_read_energy_pj = -read_charge * vdd * 1e12
 * outputs that rise in that read: PRE_B WL_EN SAE LAT_EN READY RA0 RA1 RA3 CA0
 let sequencer_line_energy_pj = (130 + 15 + 40 + 20 + 10 + 3 * 15 + 15) * 1e-15 * vdd * vdd * 1e12
@@ -245,6 +268,10 @@ if r_wl_rise > 0 & r_ra_fall > 0
   echo "clk_to_wl_en_ns = $&clk_to_wl_en_ns"
   echo "wl_en_after_ra_ns = $&wl_en_after_ra_ns"
 end
+if r_a_rise > 0 & r_ca_rise > 0
+  let address_to_ca_ns = (r_ca_rise - r_a_rise) * 1e9
+  echo "address_to_ca_ns = $&address_to_ca_ns"
+end
 if r_sae_rise > 0
   let clk_to_sae_ns = (r_sae_rise - 35.05n) * 1e9
   echo "clk_to_sae_ns = $&clk_to_sae_ns"
@@ -256,6 +283,12 @@ if r_lat_fall > 0 & r_wl_fall > 0 & r_pre_fall > 0
   echo "clk_to_lat_en_fall_ns = $&clk_to_lat_en_fall_ns"
   echo "lat_en_to_wl_en_fall_ns = $&lat_en_to_wl_en_fall_ns"
   echo "wl_en_to_pre_b_fall_ns = $&wl_en_to_pre_b_fall_ns"
+end
+if r_pre_rise_time > 0 & r_pre_fall_time > 0
+  let pre_b_rise_ns = r_pre_rise_time * 1e9
+  let pre_b_fall_ns = r_pre_fall_time * 1e9
+  echo "pre_b_rise_ns = $&pre_b_rise_ns"
+  echo "pre_b_fall_ns = $&pre_b_fall_ns"
 end
 echo "sequencer_read_energy_pj = $&sequencer_read_energy_pj"
 echo "sequencer_line_energy_pj = $&sequencer_line_energy_pj"
