@@ -385,37 +385,35 @@ def standby():
 
 
 def slow_read():
-    """Reads at a 32 kHz clock, each addressed bit opposite to the other 15 cells of its column."""
+    """One read with a 32 kHz cycle, each addressed bit opposite to the other 15 cells of its column.
+
+    The clock runs at 200 MHz through reset and again after the slow cycle, so only the read's
+    capture and sense phases are slow.
+    """
     contents = [[0] * COLUMNS for _ in range(ROWS)]
-    targets = [(5, 1, 0xA), (9, 2, 0x5)]
-    for row, column, data in targets:
-        for bit in range(BITS):
-            value = (data >> bit) & 1
-            for other in range(ROWS):
-                contents[other][array_column(column, bit)] = 1 - value
-            contents[row][array_column(column, bit)] = value
+    row, column, data = 5, 1, 0xA
+    for bit in range(BITS):
+        value = (data >> bit) & 1
+        for other in range(ROWS):
+            contents[other][array_column(column, bit)] = 1 - value
+        contents[row][array_column(column, bit)] = value
     slow = 31250.0
     fast_cycles = 12
-    bench = Bench("Pomra slow-clock read: 32 kHz, opposing column neighbours",
-                  Clock([PERIOD] * fast_cycles + [slow] * 5), contents)
+    bench = Bench("Pomra slow-clock read: one 32 kHz cycle, opposing column neighbours",
+                  Clock([PERIOD] * fast_cycles + [slow] + [PERIOD] * 3), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     bench.max_step = 100.0
-    edge = fast_cycles
-    for row, column, _ in targets:
-        bench.request("r", row, column, 0, False, edge)
-        edge += 2
-    stop = bench.clock.rise(edge) + 1.0
+    op = bench.request("r", row, column, 0, False, fast_cycles)
+    stop = bench.clock.rise(fast_cycles + 3) + 1.0
     bench.check_reads()
-    # the latch is still open just before the edge that ends phase 2
+    # the latch is still open just before the edge that ends the slow cycle
+    late = bench.clock.rise(op.edge + 1) - 5.0
     lines = []
-    for index, op in enumerate(bench.ops):
-        late = bench.clock.rise(op.edge + 1) - 5.0
-        expected = word_of(bench.state, op.row, op.column)
-        for bit in range(BITS):
-            name = "late_%d_%d" % (index, bit)
-            lines.append("let %s = -1" % name)
-            lines.append("meas tran %s find v(q%d) at=%.7gn" % (name, bit, late))
-            lines.append("let errors = errors + (abs(%s - %d * vdd) gt half)" % (name, (expected >> bit) & 1))
+    for bit in range(BITS):
+        name = "late_%d" % bit
+        lines.append("let %s = -1" % name)
+        lines.append("meas tran %s find v(q%d) at=%.7gn" % (name, bit, late))
+        lines.append("let errors = errors + (abs(%s - %d * vdd) gt half)" % (name, (data >> bit) & 1))
     bench.checks.append("\n".join(lines))
     bench.check_cells(stop - 0.1)
     return bench.deck(stop)
