@@ -367,13 +367,16 @@ def standby():
     wake = sleep_end + 1000.0
     bench.sleep = [(0.0, 1), (sleep_end, 0)]
     bench.max_step = 1.0
+    # gear at reltol 2e-3 stalled on the isolated p-well diode of vpre_gen at ss
+    bench.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4"
     bench.rst_n = [(0.0, 0), (wake, 1)]
     edge = next(k for k, rise in enumerate(bench.clock.rises) if rise > wake) + RESET_LATENCY - 1
     for row in range(ROWS):
         bench.request("r", row, row & 3, 0, False, edge)
         edge += 2
     stop = bench.clock.rise(edge) + 1.0
-    bench.check_reads()
+    # neighbouring words may hold equal bits, so Q need not move: no access times here
+    bench.check_reads(skip_access=set(range(len(bench.ops))))
     bench.check_cells(stop - 0.1)
     bench.finals += [
         "meas tran sleep_current avg i(vdd) from=200n to=%.7gn" % (sleep_end - 2.5),
