@@ -142,8 +142,9 @@ class Bench:
         self.includes = INCLUDES
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
         self.max_step = 0.2     # ns; ngspice also caps the step at the print step
-        # looser than the defaults: a quarter fewer Newton iterations on the whole macro
-        self.options = "method=gear reltol=2e-3 abstol=1e-10 vntol=1e-4 trtol=10"
+        # looser than the defaults on currents, voltages and truncation error; reltol 2e-3
+        # stalled on vpre_gen's isolated p-well diode at ss, sf and fs
+        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=10"
 
     # stimulus
     def request(self, kind, row, column, data=0, lowpower=False, edge=None):
@@ -367,8 +368,6 @@ def standby():
     wake = sleep_end + 1000.0
     bench.sleep = [(0.0, 1), (sleep_end, 0)]
     bench.max_step = 1.0
-    # gear at reltol 2e-3 stalled on the isolated p-well diode of vpre_gen at ss
-    bench.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4"
     bench.rst_n = [(0.0, 0), (wake, 1)]
     edge = next(k for k, rise in enumerate(bench.clock.rises) if rise > wake) + RESET_LATENCY - 1
     for row in range(ROWS):

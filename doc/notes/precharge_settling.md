@@ -8,5 +8,5 @@ The larger gates add to the PRE_B line, about 5 um of gate per column, which the
 
 ## Sized back down for read energy
 
-Once the sense amplifier's window was recentred, VPRE rose by about 90 mV at ss (to 0.81 V), and the precharge devices gained that much gate drive. At the same time the read energy stood at 2.09 pJ against the 2 pJ limit, and the PRE_B line, with 5 um of gate per column, was one of its larger items. With the new VPRE the column testbench at ss left the worst node 0.45 mV from VPRE with 2 um devices, 0.67 mV with 1.2 um and 0.98 mV with 1 um. The devices went back to 1 um and the equalizer to 0.5 um, which halves the gate on PRE_B.
+Once the sense amplifier's window was recentred, VPRE rose by about 90 mV at ss (to 0.81 V), and the precharge devices gained that much gate drive. At the same time the read energy stood at 2.09 pJ against the 2 pJ limit, and the PRE_B line, with 5 um of gate per column, was one of its larger items. With the new VPRE the column testbench at ss left the worst node 0.45 mV from VPRE with 2 um devices, 0.67 mV with 1.2 um and 0.98 mV with 1 um. At 1 um the whole macro still drew 2.003 pJ a read. The devices are now 0.8 um and the equalizer 0.4 um, 2.5 mV from VPRE at ss and 3.9 mV at fs (the lowest VPRE, 0.77 V), which leaves PRE_B with 2 um of gate per column instead of 5.
 
