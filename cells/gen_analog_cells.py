@@ -92,7 +92,7 @@ open(W+"sa_bias.sch","w").write(bias)
 vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M1", "NR", "NR", "VDDP", "VDDP", "0.5u", "0.25u", 1, "replica of the mirror diode at its fast-mode density and length"),
     n("M2", "VR", "VR", "NR", "NR", "2.2u", "0.5u", 2, "replica of the pair at its length and 1/12 of its density, isolated"),
-    dict(t="iso", name="D1", iso="NR", nw="VDDP", sub="VSS", w="20u", l="6u", why="isolated p-well of M2"),
+    dict(t="iso", name="D1", iso="NR", nw="NR", sub="VSS", w="20u", l="6u", why="isolated p-well of M2; its n-well on NR too, so no junction in it swings with VDDP"),
     n("M3", "NR", "VBO", "VSS", "VSS", "2u", "1u", 1, "replica sink, 1 uA"),
     n("M4", "PB", "VBO", "VSS", "VSS", "1u", "1u", 1, ""),
     p("M5", "PB", "PB", "VDDP", "VDDP", "1u", "2u", 1, ""),

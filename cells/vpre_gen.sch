@@ -22,9 +22,9 @@ C {lab_pin.sym} 540 100 0 1 {name=l8 lab=NR}
 T {replica of the pair at its length and 1/12 of its density, isolated} 560 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 840 100 0 0 {name=D1 model=isolbox l=6u w=20u spiceprefix=X}
 C {lab_pin.sym} 840 40 0 1 {name=l9 lab=NR}
-C {lab_pin.sym} 840 100 0 1 {name=l10 lab=VDDP}
+C {lab_pin.sym} 840 100 0 1 {name=l10 lab=NR}
 C {lab_pin.sym} 840 160 0 1 {name=l11 lab=VSS}
-T {isolated p-well of M2} 880 150 0 0 0.2 0.2 {}
+T {isolated p-well of M2; its n-well on NR too, so no junction in it swings with VDDP} 880 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 100 0 0 {name=l12 lab=VBO}
 C {lab_pin.sym} 1180 70 0 1 {name=l13 lab=NR}
