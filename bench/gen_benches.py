@@ -407,7 +407,8 @@ def slow_read():
     bench.max_step = 100.0
     op = bench.request("r", row, column, 0, False, fast_cycles)
     stop = bench.clock.rise(fast_cycles + 3) + 1.0
-    bench.check_reads()
+    # Q starts from whatever the latches held after reset, so it need not move: no access time
+    bench.check_reads(skip_access={0})
     # the latch is still open just before the edge that ends the slow cycle
     late = bench.clock.rise(op.edge + 1) - 5.0
     lines = []
