@@ -331,7 +331,8 @@ def energy():
     # the first two reads settle the latches; the last six are measured
     start = bench.clock.rise(edge - 12)
     end = bench.clock.rise(edge)
-    bench.check_reads()
+    # only levels: the first read starts from the latches' state after reset
+    bench.check_reads(skip_access=set(range(len(bench.ops))))
     bench.extra_netlist += [
         "* twin sequencer on its own supply, loaded like the macro's lines, for its share",
         "Vseq vseq 0 {vdd}",
