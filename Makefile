@@ -18,14 +18,16 @@ all: cells rtl check-array check-benches
 # leaf netlists
 cells: $(NETLISTS)
 
-build/cells/%.spice: cells/%.sch
+build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: xschem wrote no subcircuit $* to $@" >&2; rm -f $@; exit 1; }
 
-# symbols, generated from each schematic's pins by xschem's own make_sym.awk
+# symbols, generated from each schematic's pins by xschem's own make_sym.awk; xschem takes
+# a cell's port order from its symbol, so the pins are put back in the schematic's order
 symbols:
 	for s in cells/*.sch; do awk -f $(XSCHEM_SHARE)/make_sym.awk 150 $$s || exit 1; done
+	$(PYTHON) cells/order_symbol_pins.py cells/*.sch
 
 # generated array netlist; committed, so CI checks that the generator still agrees
 array: spice/array.sp

@@ -6,19 +6,19 @@ template="name=x1"
 T {@symname} -63 -6 0 0 0.3 0.3 {}
 T {@name} 135 -52 0 0 0.2 0.2 {}
 P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=VDD dir=inout}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=SLEEP dir=in}
 L 7 130 -30 150 -30 {}
 T {VDD} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=HG dir=out}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=RST_N dir=in}
 L 4 130 -10 150 -10 {}
 T {HG} 125 -14 0 1 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=SLEEP dir=in}
+B 5 147.5 -12.5 152.5 -7.5 {name=HG dir=out}
 L 4 -150 -30 -130 -30 {}
 T {SLEEP} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=RST_N dir=in}
+B 5 147.5 7.5 152.5 12.5 {name=CLAMP dir=out}
 L 4 -150 -10 -130 -10 {}
 T {RST_N} -125 -14 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=CLAMP dir=out}
+B 5 147.5 -32.5 152.5 -27.5 {name=VDD dir=inout}
 L 4 130 10 150 10 {}
 T {CLAMP} 125 6 0 1 0.2 0.2 {}
 B 5 147.5 27.5 152.5 32.5 {name=VSS dir=inout}
