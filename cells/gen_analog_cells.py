@@ -60,6 +60,9 @@ sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"
     n("M10", "OC", "VBN", "OS", "VSS", "2.5u", "0.5u", 1, "sink: a quarter of the tail in either mode"),
     n("M11", "OS", "VDDP", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
     n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
+    p("M13", "SAEB", "SAE", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local SAE inverter"),
+    n("M14", "SAEB", "SAE", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
+    n("M15", "OUT", "SAEB", "VSS", "VSS", "0.3u", "0.13u", 1, "clears OUT while SAE is low: the low-power sink (0.25 uA) is too weak to pull it down in a read"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
 
