@@ -63,6 +63,7 @@ sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"
     p("M13", "SAEB", "SAE", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local SAE inverter"),
     n("M14", "SAEB", "SAE", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
     n("M15", "OUT", "SAEB", "VSS", "VSS", "0.3u", "0.13u", 1, "clears OUT while SAE is low: the low-power sink (0.25 uA) is too weak to pull it down in a read"),
+    p("M16", "X", "SAE", "VDDP", "VDDP", "0.15u", "0.13u", 1, "holds X at VDDP while SAE is low, so M8 is off and M15 draws no current"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
 
