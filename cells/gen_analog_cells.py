@@ -60,10 +60,6 @@ sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"
     n("M10", "OC", "VBN", "OS", "VSS", "2.5u", "0.5u", 1, "sink: a quarter of the tail in either mode"),
     n("M11", "OS", "VDDP", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
     n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
-    p("M13", "SAEB", "SAE", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local SAE inverter"),
-    n("M14", "SAEB", "SAE", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
-    n("M15", "OUT", "SAEB", "VSS", "VSS", "0.3u", "0.13u", 1, "clears OUT while SAE is low: the low-power sink (0.25 uA) is too weak to pull it down in a read"),
-    p("M16", "X", "SAE", "VDDP", "VDDP", "0.15u", "0.13u", 1, "holds X at VDDP while SAE is low, so M8 is off and M15 draws no current"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
 
@@ -81,11 +77,7 @@ bias = sch([("i","LP"),("o","VBN"),("o","VBC"),("o","VBO"),("io","VDDP"),("io","
     p("M10", "NBL", "PREF", "VDDP", "VDDP", "0.5u", "2u", 1, "0.25 uA into the low-power diode"),
     n("M11", "NBL", "NBL", "VSS", "VSS", "2.5u", "0.5u", 1, "low-power diode: tail W/L over 4"),
     p("M12", "VBC", "PREF", "VDDP", "VDDP", "0.5u", "2u", 1, "0.25 uA into the cascode bias diode"),
-    n("M13", "VBC", "VBC", "NC", "VSS", "0.15u", "0.5u", 1, "cascode bias diode at the cascode length"),
     n("M18", "NC", "VBC", "VSS", "VSS", "0.15u", "6.5u", 1, "sets the tail at V_DSsat + 10 mV (fs) to 60 mV (sf)"),
-    n("M14", "VBN", "LPB", "NBF", "VSS", "0.5u", "0.13u", 1, "fast line select"),
-    n("M15", "VBN", "LP", "NBL", "VSS", "0.5u", "0.13u", 1, "low-power line select"),
-    p("M16", "LPB", "LP", "VDDP", "VDDP", "0.3u", "0.13u", 1, ""),
     n("M17", "LPB", "LP", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
     c("C1", "NBF", "VSS", "16u", "16u", "fast line decap, small enough to charge in 0.5 us"),
     c("C2", "NBL", "VSS", "16u", "16u", "low-power line decap"),
@@ -107,7 +99,6 @@ vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M10", "PG", "OA", "VDDP", "VDDP", "2u", "1u", 1, ""),
     n("M11", "OT", "VBO", "VSS", "VSS", "1u", "1u", 1, "OTA tail, 0.5 uA, low gm for phase margin"),
     p("M12", "VPRE", "PG", "VDDP", "VDDP", "10u", "0.13u", 2, "pass device, sources only"),
-    n("M13", "VPRE", "VBO", "VSS", "VSS", "4u", "1u", 1, "bleed, 2 uA"),
     c("C1", "PG", "VPRE", "26u", "26u", "Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us"),
     c("C2", "VPRE", "VSS", "58u", "58u", "VPRE decap for the precharge burst"),
 ])
