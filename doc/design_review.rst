@@ -24,7 +24,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
      - blocks every pattern row by time-out
      - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 2e-3, abstol 0.1 nA, vntol 0.1 mV, trtol 10), which cut Newton iterations by a quarter on a 70 ns trial. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied
-     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has 2,574 transistors (array 1,536, sequencer 506). In the CI run a pattern run took 22 minutes (longest) on one thread, and the whole of .ci/run about 45 (the run was still going when this table was made) minutes of wall time on 8 cores
+     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has 2,574 transistors (array 1,536, sequencer 506). In the CI run a pattern run took 35 minutes (longest) on one thread, and the whole of .ci/run more than 37 (the run had not finished when this table was made; pattern at ss, ff, sf and fs, standby at sf and slow_read were still running) minutes of wall time on 8 cores
    * - 3
      - Read energy over budget
      - tt, fast, one read every 10 ns: the sequencer's flops alone cost more than their share, and the bitlines fully discharge
@@ -102,7 +102,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - ss 1.08 V 0 C: 300 ns for VDDP to rise and up to 900 ns for the bias to settle, so the first reads after RST_N can use an unsettled tail and VPRE
      - wrong reads after wake
      - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads 16 words from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners)
-     - standby bench at every corner (CI run), retention errors: tt 0, ss no figure, ff 0, sf no figure, fs no figure
+     - standby bench at every corner (CI run), retention errors: tt 0, ss 0, ff 0, sf no figure, fs 496
 
 Changes after the review
 ------------------------

@@ -29,7 +29,7 @@ Every figure below is from the schematic: leaf cells with estimated wire loads, 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 20 | tt | not met, in signoff/pending |
-| function_corners | 0 errors | 20 | worst of five (tt) | not met, in signoff/pending |
+| function_corners | 0 errors | 20 at tt; the other corners were still running | tt | not met, in signoff/pending |
 | access_fast | 6 ns | 4.58 ns | tt | met on the schematic |
 | access_fast_stretch | 4 ns (stretch) | 4.58 ns | tt | stretch, printed only |
 | access_lowpower | 25 ns | 183.09 ns | tt | not met, in signoff/pending |
@@ -43,7 +43,7 @@ Every figure below is from the schematic: leaf cells with estimated wire loads, 
 | standby_retention | 0 errors | 0 | ff | met |
 | vpre_phase_margin | 45 deg | 50.4 deg | ff | met |
 | bias_startup | 1000 ns | 917 ns | ff ramp 10000 | met |
-| wake_retention_corners (own row) | 0 errors | 0 | worst of five (tt) | met |
+| wake_retention_corners (own row) | 0 errors | 496 | worst of five (fs) | not met, in signoff/pending |
 | slow_clock_read (own row) | 0 errors | not measured | ff | not met, in signoff/pending |
 | model_offset_sigma_fast | as locked | no figure |  | pending: not built |
 | model_offset_sigma_lowpower | as locked | no figure |  | pending: not built |
@@ -61,16 +61,16 @@ Minutes of each run, from the CI run above (one ngspice thread a run, eight runs
 
 | bench | runs | longest run, minutes | all runs, minutes |
 |---|---|---|---|
-| pattern | 5 | 22.5 | 36 |
+| pattern | 5 | 34.6 | 70 |
 | energy | 1 | 4.5 | 4 |
-| standby | 5 | 17.5 | 40 |
-| slow_read | 1 | 1.9 | 2 |
+| standby | 5 | 30.6 | 80 |
+| slow_read | 1 | 13.9 | 14 |
 | offset | 1000 | 0.0 | 11 |
 | cm_shift | 10 | 0.0 | 0 |
 | vpre_loop | 5 | 0.0 | 0 |
 | startup | 10 | 0.2 | 1 |
 
-The whole of .ci/run took about 45 (the run was still going when this table was made) minutes of wall time.
+The whole of .ci/run took more than 37 (the run had not finished when this table was made; pattern at ss, ff, sf and fs, standby at sf and slow_read were still running) minutes of wall time.
 
 ## Ports
 
