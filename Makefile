@@ -20,9 +20,7 @@ cells: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $< \
-	  || { echo "xschem failed on $<, trying once more" >&2; sleep 1; \
-	       xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: xschem wrote no subcircuit $* to $@" >&2; rm -f $@; exit 1; }
 
 # symbols, generated from each schematic's pins by xschem's own make_sym.awk; xschem takes
