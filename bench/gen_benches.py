@@ -142,9 +142,10 @@ class Bench:
         self.includes = INCLUDES
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
         self.max_step = 0.2     # ns; ngspice also caps the step at the print step
-        # looser than the defaults on currents, voltages and truncation error; reltol 2e-3
-        # stalled on vpre_gen's isolated p-well diode at ss, sf and fs
-        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=10"
+        # Looser than the defaults on currents, voltages and truncation error. The 1 TOhm shunt
+        # on every node carried the tt pattern run through low-power reads where it had stopped
+        # twice with "timestep too small"; it adds about 1 pA a node.
+        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=10 rshunt=1e12"
 
     # stimulus
     def request(self, kind, row, column, data=0, lowpower=False, edge=None):
@@ -242,13 +243,21 @@ class Bench:
             pwl_lines("sleep", steps(self.sleep)),
         ]
         parts += [pwl_lines(name, steps(self.levels[name])) for name in INPUTS]
+        # Only Q is held. Holding both storage nodes of every cell kept the operating point from
+        # converging at ss and ff (over half an hour of gmin stepping), while QB follows Q.
         parts += ["", "* array contents at the start"]
         for row in range(ROWS):
             for column in range(COLUMNS):
                 bit = self.contents[row][column]
-                name = cell_name(row, column)
-                parts.append(".ic v(%s.q)=%s v(%s.qb)=%s" % (name, "{vdd}" if bit else "0",
-                                                             name, "0" if bit else "{vdd}"))
+                parts.append(".ic v(%s.q)=%s" % (cell_name(row, column), "{vdd}" if bit else "0"))
+        if self.sleep[0][1] == 0:
+            # Rough levels of the bias and regulator nodes, a starting guess only. Without them
+            # the operating point fell into gmin stepping for minutes at every corner.
+            parts += ["", "* starting guess for the bias and VPRE loops",
+                      ".nodeset v(xdut.vbo)=0.27 v(xdut.xbias.pref)={vdd-0.48} v(xdut.vbn)=0.3"
+                      " v(xdut.vbc)=0.48 v(xdut.vpre)={vdd-0.25}",
+                      ".nodeset v(xdut.xvpre.nr)={vdd-0.5} v(xdut.xvpre.vr)={vdd-0.25}"
+                      " v(xdut.xvpre.pg)={vdd-0.45} v(xdut.vddp)={vdd}"]
         parts += [""] + self.extra_netlist + [
             "",
             ".control",
@@ -317,7 +326,7 @@ def energy():
     contents = random_contents(seed=7)
     bench = Bench("Pomra energy: fast reads that change every Q bit", Clock([PERIOD] * 60), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
-    bench.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4"
+    bench.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12"
     words = [(0, 0, checkerboard(0)), (1, 1, checkerboard(1))]
     edge = 6
     for row, column, data in words:

@@ -55,11 +55,15 @@ sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"
     n("M5", "CS", "VBC", "T", "VSS", "10u", "0.5u", 2, "cascode: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V"),
     n("M6", "T", "VBN", "SW", "VSS", "10u", "0.5u", 2, "tail: 20 squares, mirrors the sa_bias diodes at 20:1 and 4:1"),
     n("M7", "SW", "SAE", "VSS", "VSS", "2u", "0.13u", 1, "sense enable switch: under 10 mV at the ff tail current"),
-    p("M8", "OUT", "X", "VDDP", "VDDP", "2u", "0.25u", 1, "output stage: half of M3, trips at the balanced X"),
+    p("M8", "PD", "X", "VDDP", "VDDP", "2u", "0.25u", 1, "output stage: half of M3, trips at the balanced X"),
+    p("M16", "OUT", "SAEB", "PD", "VDDP", "1u", "0.13u", 1, "disconnects M8 while SAE is low and X floats; on the drain side, so the trip does not move"),
     n("M9", "OUT", "VBC", "OC", "VSS", "2.5u", "0.5u", 1, "sink cascode: a quarter of M5"),
     n("M10", "OC", "VBN", "OS", "VSS", "2.5u", "0.5u", 1, "sink: a quarter of the tail in either mode"),
     n("M11", "OS", "VDDP", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
     n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
+    p("M13", "SAEB", "SAE", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local SAE inverter"),
+    n("M14", "SAEB", "SAE", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
+    n("M15", "OUT", "SAEB", "VSS", "VSS", "0.15u", "0.13u", 1, "clears OUT between reads, so a read of 0 needs no slew from the 0.25 uA sink"),
 ])
 open(W+"sense_amp.sch","w").write(sa)
 
@@ -91,8 +95,7 @@ open(W+"sa_bias.sch","w").write(bias)
 
 vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M1", "NR", "NR", "VDDP", "VDDP", "0.5u", "0.25u", 1, "replica of the mirror diode at its fast-mode density and length"),
-    n("M2", "VR", "VR", "NR", "NR", "2.2u", "0.5u", 2, "replica of the pair at its length and 1/12 of its density, isolated"),
-    dict(t="iso", name="D1", iso="NR", nw="NR", sub="VSS", w="20u", l="6u", why="isolated p-well of M2; its n-well on NR too, so no junction in it swings with VDDP"),
+    n("M2", "VR", "VR", "NR", "NR", "2.2u", "0.5u", 2, "replica of the pair at its length and 1/12 of its density, body on its source in an isolated p-well; the well's isolbox junctions are left out, see doc/notes/isolated_well_timestep.md"),
     n("M3", "NR", "VBO", "VSS", "VSS", "2u", "1u", 1, "replica sink, 1 uA"),
     n("M4", "PB", "VBO", "VSS", "VSS", "1u", "1u", 1, ""),
     p("M5", "PB", "PB", "VDDP", "VDDP", "1u", "2u", 1, ""),

@@ -18,13 +18,13 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - any corner, fast mode, one read every 10 ns: about 60 fC a read into four tail gates, 6 uA on average against 2 uA of bias, so the line sags and every bit fails
      - blocks the function and access rows
      - tail and cascode gates on static, decoupled lines (VBN, VBC); an SAE-driven NMOS at each tail's source. A MOS capacitor from SAE to VBN in each amplifier returns the charge that the tail's overlap takes from VBN when SAE rises, which had slowed sensing
-     - pattern bench at tt (function_typical): CI run: 20 errors at tt, all of them low-power reads of 0 that come too late (see the note on low-power reads of 0); fast reads right at every corner where the run finished; the row stands in signoff/pending
+     - pattern bench at tt (function_typical): @@ROW1@@
    * - 2
      - CI CPU time three to five times the plan's figure
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
      - blocks every pattern row by time-out
-     - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 2e-3, abstol 0.1 nA, vntol 0.1 mV, trtol 10), which cut Newton iterations by a quarter on a 70 ns trial. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied
-     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has 2,574 transistors (array 1,536, sequencer 506). In the CI run a pattern run took 35 minutes (longest) on one thread, and the whole of .ci/run more than 37 (the run had not finished when this table was made; pattern at ss, ff, sf and fs, standby at sf and slow_read were still running) minutes of wall time on 8 cores
+     - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 1e-3, abstol 0.1 nA, vntol 0.1 mV, trtol 10), which cut Newton iterations by a quarter on a 70 ns trial. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied. The first whole CI run did not finish in CI's two hours: the operating point at ss, ff, sf and fs took minutes to over half an hour of gmin stepping. The benches now hold only Q of each preset cell and give nodesets for the bias and VPRE loops (note on testbench failures)
+     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has @@NTRANS@@ transistors (array 1,536, sequencer 506). @@ROW2@@
    * - 3
      - Read energy over budget
      - tt, fast, one read every 10 ns: the sequencer's flops alone cost more than their share, and the bitlines fully discharge
@@ -77,7 +77,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - The stacked replica's NMOS feed has no headroom
      - sf 1.08 V 70 C: the replica node about 25 mV above VDDP
      - risks the offset and shift rows at sf
-     - margin by density alone; the stacked NMOS in an isolated p-well (isolbox) with its body tied to its source
+     - margin by density alone; the stacked NMOS in an isolated p-well with its body tied to its source. The well's isolbox is left out of the schematic, because ngspice stopped on its junctions (note on the isolated p-well); it stands in signoff/pending
      - startup bench prints the feed's V_DS: replica feed V_DS 206 mV at sf, 231 to 277 mV at the other corners (CI run)
    * - 12
      - No start-up was planned or locked
@@ -90,19 +90,19 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - the last access used column 0; a write of row 5, column 1 whose WDE arrives before the new mux select pulls a column 0 bitline low through the old switch, and the cell at row 5, column 0 flips when its wordline rises
      - corrupts stored data
      - WL_EN and WDE rise only after delay cells that outlast the row and column decode (0.5 to 0.7 ns after RA and CA at every corner in the sequencer bench)
-     - pattern bench: every consecutive pair of writes changes column, all 256 cells are preset, and every cell is checked at the end; CI run: 20 errors at tt, all of them low-power reads of 0 that come too late (see the note on low-power reads of 0); fast reads right at every corner where the run finished; the row stands in signoff/pending
+     - pattern bench: every consecutive pair of writes changes column, all 256 cells are preset, and every cell is checked at the end; @@ROW13@@
    * - 14
      - At a slow clock the floating bitlines leak while the latch is open
      - 32 kHz, ff 1.32 V 70 C, a read whose 15 column neighbours hold the opposite value: the high bitline leaks away within about 10 us and Q can flip before LAT_EN falls
      - wrong read data at a legal clock
      - the wordline stays high until LAT_EN has fallen, so the read cell holds its bitlines
-     - slow_read bench at ff (project row slow_clock_read): CI run: no figure errors
+     - slow_read bench at ff (project row slow_clock_read): @@ROW14@@
    * - 15
      - The 1 us wake time is not guaranteed
      - ss 1.08 V 0 C: 300 ns for VDDP to rise and up to 900 ns for the bias to settle, so the first reads after RST_N can use an unsettled tail and VPRE
      - wrong reads after wake
      - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads 16 words from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners)
-     - standby bench at every corner (CI run), retention errors: tt 0, ss 0, ff 0, sf no figure, fs 496
+     - standby bench at every corner (CI run), retention errors: @@ROW15@@
 
 Changes after the review
 ------------------------
@@ -110,6 +110,8 @@ Changes after the review
 The first circuits changed the plan in the places below. None of these changes has had the independent review that the plan had, so that review stands in signoff/pending.
 
 - The sense amplifier's output stage is no longer an inverter whose trip sits at or above the low-power balanced output. It is a PMOS copy of the mirror diode at half its size, loaded by a cascoded sink at a quarter of the tail's size on the same VBN and VBC lines. The stage therefore trips at the balanced output of the mode in use, and the fast-mode systematic offset of 8 to 15 mV, which moved by 1.55 mV at sf for the 100 mV drop, is gone. The sink draws current only while SAE is high and X is low.
+- The output of that stage returns to zero between reads. A local SAE inverter drives an NMOS that clears OUT while SAE is low, and a PMOS in series with the output PMOS's drain disconnects it over the same time. Without this the low-power reads of 0 relied on the sink's 0.25 uA and came too late (note on low-power reads of 0). A read of 1 after a read of 1 now takes Q low at the start of the read until the amplifier resolves.
+- The isolbox of vpre_gen's replica NMOS is left out of the schematic. Its kit model stopped ngspice's transient with the n-well on VDDP, on NR and on VDD in turn. The replica NMOS keeps its body on its source.
 - Each sense amplifier carries a MOS capacitor from SAE to VBN. When SAE rises, the tail device's overlap capacitance pulls VBN down by about 60 mV, and the 0.5 uA bias diode takes over 2 ns to restore it; the capacitor returns about that charge.
 - The pair is 4/0.5 um (two fingers) and the mirror 4/0.25 um (two fingers). The wider mirror lowers V_SG3 by about 100 mV, which recentres the window, and VPRE rose with it (0.92 V at tt, 0.81 V at ss).
 - The sequencer captures its request in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. WL_EN rises one delay cell after the access starts and falls one delay cell after LAT_EN, WDE follows WL_EN through a gate, and PRE_B falls after WL_EN. LP is not registered: the sense bias follows the LP pin, which the port table allows to change only while READY is high.

@@ -67,7 +67,14 @@ class Stub:
         if "sae" not in self.missing:
             parts.append(pwl("sae", "sae", logic(self.sae)))
         parts += ["Xbit%d vss stub_bit%d" % (bit, bit) for bit in range(gen.BITS)]
-        parts += ["Xarray vss stub_array", ".ends", ""]
+        parts += ["Xarray vss stub_array"]
+        # the bias nodes that the deck's nodesets name; ngspice rejects a nodeset line with an
+        # expression whose nodes are all missing
+        parts += ["R%s %s vss 1meg" % (node, node) for node in ("vbo", "vbn", "vbc", "vpre", "vddp")]
+        parts += ["Xbias vss stub_bias", "Xvpre vss stub_vpre", ".ends", ""]
+        parts += [".subckt stub_bias vss", "Rpref pref vss 1meg", ".ends", ""]
+        parts += [".subckt stub_vpre vss"] + ["R%s %s vss 1meg" % (node, node) for node in ("nr", "vr", "pg")]
+        parts += [".ends", ""]
 
         for bit in range(gen.BITS):
             parts.append(".subckt stub_bit%d vss" % bit)

@@ -82,13 +82,13 @@ The whole of .ci/run took more than 37 (the run had not finished when this table
 | WE | in | 1 for a write, 0 for a read |
 | A[5:0] | in | A[5:2] selects the row, A[1:0] the column of the 4:1 mux |
 | D[3:0] | in | write data |
-| Q[3:0] | out | read data, held until the next read completes; not held through sleep |
+| Q[3:0] | out | read data, valid from the access time until the falling clock edge of the next read; not held through sleep |
 | READY | out | high while a new request can be accepted |
 | LP | in | 1 selects low-power sensing (1 uA tails instead of 10 uA); change it only while READY is high |
 | SLEEP | in | 1 turns the periphery supply off; the array keeps its data |
 | VDD, VSS | supply | VDD stays on |
 
-A read captures its request at a rising edge, raises the wordline, and senses at the falling edge. Q is valid about half a clock period plus 2 ns after the capturing edge, so access times are given at 200 MHz and grow by half of any longer period. A fast read or any write takes 2 cycles, and a low-power read takes 4. To wake from sleep, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N; READY rises on the second clock edge after that.
+A read captures its request at a rising edge, raises the wordline, and senses at the falling edge. The sense amplifiers' outputs are cleared between reads, so a bit that reads 1 twice in a row dips low after that falling edge until the sense amplifier resolves, one to a few nanoseconds (longest in low-power mode). Q is valid about half a clock period plus 2 ns after the capturing edge, so access times are given at 200 MHz and grow by half of any longer period. A fast read or any write takes 2 cycles, and a low-power read takes 4. To wake from sleep, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N; READY rises on the second clock edge after that.
 
 ## Using it
 

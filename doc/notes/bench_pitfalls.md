@@ -14,3 +14,13 @@ The standby bench reads 16 preset words, and neighbouring words may hold equal b
 
 ## Symbols that reordered the ports
 Once the symbols were committed, a clean build netlisted every cell with the port order of its symbol, which make_sym.awk lays out by direction (inputs left, the rest right), not in the schematic's order. The instances in spice/ follow the schematic's order, so sleep_ctrl took VDD on its SLEEP pin and the whole periphery sat near 0 V at ff and sf. Earlier builds had netlisted the cells before the symbols existed, which hid it. `make symbols` now puts each symbol's pins back in its schematic's order (cells/order_symbol_pins.py), every netlist depends on its symbol, and tests/test_symbols.py checks the order.
+
+## An operating point that took longer than CI
+The first CI run of every corner did not finish in CI's two hours. The pattern runs at ss, ff, sf and fs spent minutes, and at ff more than half an hour, in ngspice's gmin stepping before the first timepoint, while tt converged at once. Each preset cell had both storage nodes held by `.ic`, 512 held nodes in all.
+
+With only Q held and QB left to the cell's own inverter, the operating point at ff took 36 CPU seconds, but tt and fs still ran for more than nine minutes. Nodesets alone, without `.ic`, converged, but gmin stepping then left every cell at its metastable point (0.496 V on both nodes at ss) and the transient stopped within 3 ns.
+
+The whole-macro benches that start awake now hold Q alone and give nodesets, scaled with the supply, for the bias and VPRE loops (VBO, PREF, VBN, VBC, VPRE, the replica nodes and VDDP). The operating point of the pattern deck then converged at all five corners in 72 to 230 s (10 ps runs, fourteen runs sharing eight cores). Source stepping instead of gmin stepping converged in a similar time at the corners where it was tried.
+
+## A tt pattern run that stopped in the low-power reads
+With the return-to-zero sense amplifier, the tt pattern run stopped twice with "timestep too small", at 1,128 ns and at 588 ns, both during low-power reads, each time naming sleep_ctrl's internal node awake. The other four corners ran through. The whole-macro benches now set `rshunt=1e12`, a 1 TOhm resistor from every node to ground, and the tt run then finished with 0 errors. The shunts add about 1 pA a node, a few nA in all, against the 0.33 uA of the standby row.

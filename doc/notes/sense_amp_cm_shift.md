@@ -14,7 +14,7 @@ The output stage is now a PMOS that copies the mirror diode at half its size (M8
 | sf 1.08 V 70 C | 0.20 | 0.18 |
 | fs 1.08 V 0 C | 0.11 | 0.10 |
 
-The sink draws up to 2.5 uA (fast) or 0.25 uA (low power) only while SAE is high and OUT is high. While SAE is low X sits near VDDP and M8 is off.
+The sink draws up to 2.5 uA (fast) or 0.25 uA (low power) only while SAE is high and OUT is high. While SAE is low the tail is off, and M16, added later (see the note on low-power reads of 0), cuts M8 off too, because X then floats only near VDDP - |V_TP| and M8 is not fully off.
 
 ## Saturation
 The cascode was out of saturation at the low common mode at ss and sf. The window has since been widened and VPRE recentred, as the note on the saturation window describes, and every device now keeps at least 9 mV at both ends in both modes.
