@@ -142,10 +142,11 @@ class Bench:
         self.includes = INCLUDES
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
         self.max_step = 0.2     # ns; ngspice also caps the step at the print step
-        # Looser than the defaults on currents, voltages and truncation error. The 1 TOhm shunt
-        # on every node carried the tt pattern run through low-power reads where it had stopped
-        # twice with "timestep too small"; it adds about 1 pA a node.
-        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 trtol=10 rshunt=1e12"
+        # Looser than the defaults on currents and voltages; truncation error at ngspice's
+        # default trtol of 7, since trtol=10 let steps run across edges that then stopped the
+        # sf, ss and standby runs with "timestep too small" (note on testbench failures).
+        # The 1 TOhm shunt on every node adds about 1 pA a node.
+        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12"
 
     # stimulus
     def request(self, kind, row, column, data=0, lowpower=False, edge=None):

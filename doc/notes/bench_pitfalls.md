@@ -24,3 +24,15 @@ The whole-macro benches that start awake now hold Q alone and give nodesets, sca
 
 ## A tt pattern run that stopped in the low-power reads
 With the return-to-zero sense amplifier, the tt pattern run stopped twice with "timestep too small", at 1,128 ns and at 588 ns, both during low-power reads, each time naming sleep_ctrl's internal node awake. The other four corners ran through. The whole-macro benches now set `rshunt=1e12`, a 1 TOhm resistor from every node to ground, and the tt run then finished with 0 errors. The shunts add about 1 pA a node, a few nA in all, against the 0.33 uA of the standby row.
+
+## The node that ngspice named was not the cause
+The next CI run stopped the pattern runs at sf (448 ns) and ss (968 ns) and the standby run at sf (1.43 us) with "timestep too small", each naming sleep_ctrl's node awake again, which sits still at VDD through every read. ngspice names the first node, in its own order, whose Newton update is out of tolerance, and awake is the second node of the netlist. With sleep_ctrl's instance moved to the end of pomra, the sf run stopped at the same 448.255 ns and named VDDP instead, so the name says nothing about the cause. The failing step at sf came 0.65 ns after a falling clock edge in a low-power read, where SAE rises and the sequencer's active flop switches, after a 130 ps step over which one of that flop's internal nodes had moved by 0.58 V.
+
+Runs of the sf pattern deck to 449 ns or to its end, with one setting changed each:
+- method=trap: stopped at 156 ns.
+- 2 fF on awake and on HG: passed 449 ns, at about twice the CPU time.
+- reltol 3e-4: passed 990 ns (stopped there by hand), 1.3 times slower than reltol 1e-3.
+- reltol 1e-4: 2.5 times slower; stopped by hand.
+- trtol at ngspice's default of 7 instead of 10: ran to the end, 0 errors, access_fast 4.16 ns, access_lowpower 5.42 ns, 23 minutes with seven runs on eight cores.
+
+The whole-macro benches now keep the default trtol of 7. The fault was in the loosened truncation-error tolerance of the benches, not in sleep_ctrl, and the earlier entry's reading of the tt failures (that the shunts carried the run through) is no longer trusted: the shunts stay, since they cost nothing, but the runs that decide it are the CI run's.
