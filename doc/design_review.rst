@@ -23,7 +23,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - CI CPU time three to five times the plan's figure
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
      - blocks every pattern row by time-out
-     - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 1e-3, abstol 0.1 nA, vntol 0.1 mV, trtol 10), which cut Newton iterations by a quarter on a 70 ns trial. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied. The first whole CI run did not finish in CI's two hours: the operating point at ss, ff, sf and fs took minutes to over half an hour of gmin stepping. The benches now hold only Q of each preset cell and give nodesets for the bias and VPRE loops (note on testbench failures)
+     - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 1e-3, abstol 0.1 nA, vntol 0.1 mV, and at first trtol 10), which cut Newton iterations by a quarter on a 70 ns trial; trtol went back to its default of 7 after it stopped the sf, ss and standby runs. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied. The first whole CI run did not finish in CI's two hours: the operating point at ss, ff, sf and fs took minutes to over half an hour of gmin stepping. The benches now hold only Q of each preset cell and give nodesets for the bias and VPRE loops (note on testbench failures)
      - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has @@NTRANS@@ transistors (array 1,536, sequencer 506). @@ROW2@@
    * - 3
      - Read energy over budget

@@ -30,7 +30,7 @@ The next CI run stopped the pattern runs at sf (448 ns) and ss (968 ns) and the 
 
 Runs of the sf pattern deck to 449 ns or to its end, with one setting changed each:
 - method=trap: stopped at 156 ns.
-- 2 fF on awake and on HG: passed 449 ns, at about twice the CPU time.
+- 2 fF on awake and on HG: passed 449 ns, but took more than three times as long as the unchanged deck took to fail there.
 - reltol 3e-4: passed 990 ns (stopped there by hand), 1.3 times slower than reltol 1e-3.
 - reltol 1e-4: 2.5 times slower; stopped by hand.
 - trtol at ngspice's default of 7 instead of 10: ran to the end, 0 errors, access_fast 4.16 ns, access_lowpower 5.42 ns, 23 minutes with seven runs on eight cores.

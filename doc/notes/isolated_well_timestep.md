@@ -7,7 +7,7 @@ The pattern bench stopped with "timestep too small" at ss (193 ns), sf (358 ns) 
 The isolbox had its n-well terminal on VDDP and its p-well on the replica node NR. VDDP steps by tens of millivolts at every clock edge of an access, so the bias of that diode moved at every edge, and its kit model (a steep breakdown term behind a 500 kOhm series resistance) stalled the Newton iterations whenever the rest of the circuit was also hard to converge.
 
 ## Fix
-The isolbox's n-well now sits on NR as well, so the p-well to n-well junction has no bias at all and only the n-well to substrate junction is left, reverse biased by NR. The isolation and the body tie of the replica NMOS are unchanged. The failing tt window (0 to 470 ns) then ran through at reltol 1e-3. The whole-macro benches stay at reltol 1e-3, with abstol at 0.1 nA, vntol at 0.1 mV and trtol at 10.
+The isolbox's n-well now sits on NR as well, so the p-well to n-well junction has no bias at all and only the n-well to substrate junction is left, reverse biased by NR. The isolation and the body tie of the replica NMOS are unchanged. The failing tt window (0 to 470 ns) then ran through at reltol 1e-3. The whole-macro benches stay at reltol 1e-3, with abstol at 0.1 nA and vntol at 0.1 mV; trtol was 10 then and is back at the default of 7 (note on testbench failures).
 
 ## Second and third cases
 With the n-well on NR, the standby bench still stopped at fs 29 ns after SLEEP fell, now on the n-well to substrate diode (xvpre.xd1.xdnwpsub.douter). That junction followed NR, which floats while VDDP ramps and the bias has not yet started. The same diode stopped a 20 ns transient-operating-point run and a plain transient of the pattern deck at ss within 3 ns.
