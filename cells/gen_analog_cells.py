@@ -60,7 +60,7 @@ sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAE"),("i","VBN"),("i","VBC"
     n("M9", "OUT", "VBC", "OC", "VSS", "2.5u", "0.5u", 1, "sink cascode: a quarter of M5"),
     n("M10", "OC", "VBN", "OS", "VSS", "2.5u", "0.5u", 1, "sink: a quarter of the tail in either mode"),
     n("M11", "OS", "VDDP", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
-    n("M12", "SAE", "VBN", "SAE", "VSS", "7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises"),
+    n("M12", "VBN", "SAE", "VBN", "VSS", "5.7u", "0.13u", 1, "VBN kick cancel: returns the charge the tail draws when SAE rises, 9.8 fC at tt; gate on SAE, so its channel sits on the static VBN"),
     p("M13", "SAEB", "SAE", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local SAE inverter"),
     n("M14", "SAEB", "SAE", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
     n("M15", "OUT", "SAEB", "VSS", "VSS", "0.15u", "0.13u", 1, "clears OUT between reads, so a read of 0 needs no slew from the 0.25 uA sink"),

@@ -84,12 +84,12 @@ C {lab_pin.sym} 1820 330 0 1 {name=l46 lab=OS}
 C {lab_pin.sym} 1820 390 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1820 360 0 1 {name=l48 lab=VSS}
 T {copies the drop of M7 at a quarter of its current} 1840 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M12 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 620 0 0 {name=l49 lab=VBN}
-C {lab_pin.sym} 220 590 0 1 {name=l50 lab=SAE}
-C {lab_pin.sym} 220 650 0 1 {name=l51 lab=SAE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M12 l=0.13u w=5.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 620 0 0 {name=l49 lab=SAE}
+C {lab_pin.sym} 220 590 0 1 {name=l50 lab=VBN}
+C {lab_pin.sym} 220 650 0 1 {name=l51 lab=VBN}
 C {lab_pin.sym} 220 620 0 1 {name=l52 lab=VSS}
-T {VBN kick cancel: returns the charge the tail draws when SAE rises} 240 670 0 0 0.2 0.2 {}
+T {VBN kick cancel: returns the charge the tail draws when SAE rises, 9.8 fC at tt; gate on SAE, so its channel sits on the static VBN} 240 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 620 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 620 0 0 {name=l53 lab=SAE}
 C {lab_pin.sym} 540 590 0 1 {name=l54 lab=VDDP}

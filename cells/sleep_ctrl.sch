@@ -20,12 +20,12 @@ C {lab_pin.sym} 80 60 0 0 {name=l5 lab=SLEEP}
 C {lab_pin.sym} 120 30 0 1 {name=l6 lab=awake}
 C {lab_pin.sym} 120 90 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 60 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=M3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -60 0 0 {name=l9 lab=awake}
 C {lab_pin.sym} 260 -90 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 260 -30 0 1 {name=l11 lab=HG}
 C {lab_pin.sym} 260 -60 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 60 0 0 {name=M4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 60 0 0 {name=M4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 60 0 0 {name=l13 lab=awake}
 C {lab_pin.sym} 260 30 0 1 {name=l14 lab=HG}
 C {lab_pin.sym} 260 90 0 1 {name=l15 lab=VSS}
@@ -51,5 +51,5 @@ C {lab_pin.sym} 420 130 0 1 {name=l30 lab=stack}
 C {lab_pin.sym} 420 190 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 160 0 1 {name=l32 lab=VSS}
 T {always-on domain: minimum widths, leakage only} 100 -140 0 0 0.2 0.2 {}
-T {weak inverter: about 10 uA into the header gate, so VDDP ramps in about 0.2 us and the inrush stays small} 200 -120 0 0 0.2 0.2 {}
+T {weak inverter: about 20 uA into the 800 um header's gate, so VDDP ramps in about 0.2 us and the inrush stays small} 200 -120 0 0 0.2 0.2 {}
 T {CLAMP = SLEEP or not RST_N} 400 -120 0 0 0.2 0.2 {}

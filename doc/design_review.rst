@@ -53,7 +53,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - An sg13_lv header of the needed width leaks too much
      - ff 1.32 V 70 C: 0.01 to 1.4 uA over 50 to 190 um
      - risks standby_current
-     - sg13_hv_pmos header, 400 um (4.3 pA/um off at ff 70 C, 1.2 uA/um at 30 mV at ss 0 C), gate driven by a weak inverter; 5 pF VDDP decap
+     - sg13_hv_pmos header, 400 um as planned (4.3 pA/um off at ff 70 C, 1.2 uA/um at 30 mV at ss 0 C), now 800 um (note on testbench failures), gate driven by a weak inverter; 5 pF VDDP decap
      - standby bench at ff: standby bench at ff (CI run): 0.333 uA, 0 retention errors
    * - 8
      - Fast access understated clock to SAE, and grows with the period
@@ -112,7 +112,7 @@ The first circuits changed the plan in the places below. None of these changes h
 - The sense amplifier's output stage is no longer an inverter whose trip sits at or above the low-power balanced output. It is a PMOS copy of the mirror diode at half its size, loaded by a cascoded sink at a quarter of the tail's size on the same VBN and VBC lines. The stage therefore trips at the balanced output of the mode in use, and the fast-mode systematic offset of 8 to 15 mV, which moved by 1.55 mV at sf for the 100 mV drop, is gone. The sink draws current only while SAE is high and X is low.
 - The output of that stage returns to zero between reads. A local SAE inverter drives an NMOS that clears OUT while SAE is low, and a PMOS in series with the output PMOS's drain disconnects it over the same time. Without this the low-power reads of 0 relied on the sink's 0.25 uA and came too late (note on low-power reads of 0). A read of 1 after a read of 1 now takes Q low at the start of the read until the amplifier resolves.
 - The isolbox of vpre_gen's replica NMOS is left out of the schematic. Its kit model stopped ngspice's transient with the n-well on VDDP, on NR and on VDD in turn. The replica NMOS keeps its body on its source.
-- Each sense amplifier carries a MOS capacitor from SAE to VBN. When SAE rises, the tail device's overlap capacitance pulls VBN down by about 60 mV, and the 0.5 uA bias diode takes over 2 ns to restore it; the capacitor returns about that charge.
+- Each sense amplifier carries a MOS capacitor from SAE to VBN, its gate on SAE and its source and drain on VBN. When SAE rises, the tail device's overlap capacitance pulls VBN down by about 60 mV, and the 0.5 uA bias diode takes over 2 ns to restore it; the capacitor returns about that charge.
 - The pair is 4/0.5 um (two fingers) and the mirror 4/0.25 um (two fingers). The wider mirror lowers V_SG3 by about 100 mV, which recentres the window, and VPRE rose with it (0.92 V at tt, 0.81 V at ss).
 - The sequencer captures its request in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. WL_EN rises one delay cell after the access starts and falls one delay cell after LAT_EN, WDE follows WL_EN through a gate, and PRE_B falls after WL_EN. LP is not registered: the sense bias follows the LP pin, which the port table allows to change only while READY is high.
 - The wordline stays high until LAT_EN has fallen (row 14), so the bitlines swing fully in every read. The read energy still meets its limit, by 1%.

@@ -35,4 +35,14 @@ Runs of the sf pattern deck to 449 ns or to its end, with one setting changed ea
 - reltol 1e-4: 2.5 times slower; stopped by hand.
 - trtol at ngspice's default of 7 instead of 10: ran to the end, 0 errors, access_fast 4.16 ns, access_lowpower 5.42 ns, 23 minutes with seven runs on eight cores.
 
-The whole-macro benches now keep the default trtol of 7. The fault was in the loosened truncation-error tolerance of the benches, not in sleep_ctrl, and the earlier entry's reading of the tt failures (that the shunts carried the run through) is no longer trusted: the shunts stay, since they cost nothing, but the runs that decide it are the CI run's.
+The whole-macro benches now keep the default trtol of 7, but that was not the cause either: the next CI run stopped the ss pattern run at 218 ns and the ss standby run at 1.43 us.
+
+## Stops at the sense edges, with VDDP behind a soft header
+Every stop came about 0.3 ns after a falling clock edge in fast mode and 0.65 ns in low-power mode, which is when SAE rises. Runs of the ss pattern deck to 219 or 232 ns (it stopped at 217.88 ns, and at 197.88 or 207.88 ns with some settings):
+- pomra's instances reordered so that the sequencer, the array or column slice 0 came first: the same stop, naming the first node of whichever block came first (a sequencer gate, cell r0c0's Q, the sense amplifier's X). The Newton update was out of tolerance all over the macro, so the failing step was not local to the node named.
+- pivrel 1e-2, gmin 1e-10, abstol 1 pA, vntol 1 uV, the KLU solver, or the sense amplifier without its return-to-zero devices: stopped at 198 to 218 ns, each at an SAE edge.
+- M12, the MOS capacitor from SAE to VBN, left out: passed 219 ns. Turned round, with its gate on SAE and its source and drain on the static VBN at 5.7 um (the same 9.8 fC into VBN when SAE rises, 9.5 to 10.1 fC over tt, ss and ff and both VBN levels, from a charge bench of the two devices): stopped at 208 ns. The turned device is kept: the column bench gives the same reads at ss and tt to within a picosecond, and the energy bench at tt gives 1.943 pJ (sequencer 0.878 pJ) against 1.969 pJ.
+- the header replaced by 0.1 Ohm, so that VDDP is stiff: passed 219 ns.
+- the header at 800 um instead of 400 um: passed 232 ns.
+
+At ss 0 C the 400 um header is about 60 Ohm, so VDDP sits behind 0.3 ns of header and decap and dips at each sense edge. The header is now 800 um, which halves the average drop to about 4 mV at ss and costs about 1.7 nA more leakage at ff 70 C, and sleep_ctrl's gate inverter is twice as wide, so VDDP still ramps in about 0.2 us on wake. Why a softer VDDP stops ngspice rather than only slowing it was not found; the CI run is what shows whether the stops are gone at every corner.

@@ -4,7 +4,7 @@
 With the first sizes OUT moved about 2.4 ns after SAE at tt, and the first read of the column testbench failed at ss. Three things added up. While SAE is low the tail nodes float up (CS near 0.75 V, T near 0.6 V, SW near 0.5 V), and when SAE rises the falling source and drain of the 10 um tail device pull VBN down by about 60 mV through its overlap capacitance. VBN sits behind the 0.5 um line select device and the line decap is restored by the 0.5 uA diode only, so the tail ran at a fraction of its 10 uA for more than 2 ns. The large pair and mirror (8 and 4 um^2) then loaded CS, X and Y, and the 0.15/10 um pull-down made OUT slow.
 
 ## Fix
-M12, a 7/0.13 um NMOS with its gate on VBN and its source and drain on SAE, gives VBN back about the charge that the tail draws when SAE rises. The pair is now 4/0.5 um (two fingers) and the mirror 1/0.25 um, and the output stage is the tracking stage described in the common-mode note. The measured times from SAE to OUT at VDDP/2 are below.
+M12, a 7/0.13 um NMOS with its gate on VBN and its source and drain on SAE, gives VBN back about the charge that the tail draws when SAE rises. (It was later turned round, gate on SAE and source and drain on VBN at 5.7 um, for the same charge; see the note on testbench failures.) The pair is now 4/0.5 um (two fingers) and the mirror 1/0.25 um, and the output stage is the tracking stage described in the common-mode note. The measured times from SAE to OUT at VDDP/2 are below.
 
 | case | time |
 |---|---|
