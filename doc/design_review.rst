@@ -117,4 +117,5 @@ The first circuits changed the plan in the places below. None of these changes h
 - The sequencer captures its request in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. WL_EN rises one delay cell after the access starts and falls one delay cell after LAT_EN, WDE follows WL_EN through a gate, and PRE_B falls after WL_EN. LP is not registered: the sense bias follows the LP pin, which the port table allows to change only while READY is high.
 - The wordline stays high until LAT_EN has fallen (row 14), so the bitlines swing fully in every read. The read energy still meets its limit, by 1%.
 - The precharge devices are 0.8 um and the equalizer 0.4 um, because the higher VPRE gives them more gate drive and PRE_B was one of the larger energy items.
+- The header is 800 um, twice the plan's width, with its gate inverter twice as wide. Behind the 400 um header VDDP dipped at each sense edge, and the whole-macro runs at ss and sf stopped there (note on testbench failures).
 - The cell leakage measured at ff did not call for the array footer, so the array runs from VSS and the footer was not built.
