@@ -18,49 +18,49 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - any corner, fast mode, one read every 10 ns: about 60 fC a read into four tail gates, 6 uA on average against 2 uA of bias, so the line sags and every bit fails
      - blocks the function and access rows
      - tail and cascode gates on static, decoupled lines (VBN, VBC); an SAE-driven NMOS at each tail's source. A MOS capacitor from SAE to VBN in each amplifier returns the charge that the tail's overlap takes from VBN when SAE rises, which had slowed sensing
-     - pattern bench at tt (function_typical): @@ROW1@@
+     - pattern bench at tt (function_typical): 0 errors in the CI run of commit 45ad466, both modes, every one of the 256 cells checked at the end; access_fast 3.92 ns, access_lowpower 5.67 ns
    * - 2
      - CI CPU time three to five times the plan's figure
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
      - blocks every pattern row by time-out
      - one pattern run a corner covering both modes; energy in its own short bench; minutes set on the whole-macro benches; tolerances loosened (gear, reltol 1e-3, abstol 0.1 nA, vntol 0.1 mV, and at first trtol 10), which cut Newton iterations by a quarter on a 70 ns trial; trtol went back to its default of 7 after it stopped the sf, ss and standby runs. The second lever, d_cosim for the sequencer's next-state logic, would take out only a few gates, since the redesigned sequencer drives its outputs from its flops and gates directly; it was not applied. The first whole CI run did not finish in CI's two hours: the operating point at ss, ff, sf and fs took minutes to over half an hour of gmin stepping. The benches now hold only Q of each preset cell and give nodesets for the bias and VPRE loops (note on testbench failures)
-     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has @@NTRANS@@ transistors (array 1,536, sequencer 506). @@ROW2@@
+     - the first tt pattern run, with the first sequencer (about 3,000 transistors), was stopped unfinished after 77 CPU minutes. The final netlist has 2,574 transistors (array 1,536, sequencer 506). In the CI run of commit 45ad466 the tt pattern run took 17,049 timepoints and 30 minutes with eight runs sharing eight cores, and the whole .ci/run took 64 minutes of wall time. That run still stopped in ngspice at some corners, and the ff pattern run did not finish in its 60 minutes; both stand in signoff/pending (note on testbench failures)
    * - 3
      - Read energy over budget
      - tt, fast, one read every 10 ns: the sequencer's flops alone cost more than their share, and the bitlines fully discharge
      - blocks read_energy_fast
      - request registers behind clock gates, D loaded only on writes, LP_WAIT counter gated; then fewer delay cells, lighter drivers and NOR-gated slow clocks in the sequencer
-     - energy bench at tt (CI run): 1.980 pJ a read, of which the sequencer 0.88 pJ (a twin on its own supply); the steps are in the note on read energy
+     - energy bench at tt (CI run of commit 45ad466): 1.949 pJ a read, of which the sequencer 0.878 pJ (a twin on its own supply); the steps are in the note on read energy
    * - 4
      - Stacked-diode cascode bias leaves no saturation window
      - ss 1.08 V 0 C: the pair's upper edge below the tail's lower edge, so the cascode falls into triode
      - breaks the specification's saturation condition
      - wide-swing cascode bias: VBC from a diode at the cascode's length stacked on a long device in triode, so the tail sits near V_DSsat + 50 mV (a single diode at a quarter of the cascode's W/L raised VBC by only 50 mV in weak inversion)
-     - cm_shift bench at every corner, both modes (CI run): every device saturated at VPRE - 100 mV; least V_DS - V_DSsat 8.9 mV (tail, fs, fast), 18.6 mV (cascode, sf, fast), 124 mV (pair)
+     - cm_shift bench at every corner, both modes (CI run of commit 45ad466): every device saturated at VPRE - 100 mV; least V_DS - V_DSsat 8.9 mV (tail, fs, fast), 18.6 mV (cascode, sf, fast), 124 mV (pair)
    * - 5
      - One inverter trip cannot match the balanced output in both modes
      - tt, low power, trip matched to fast mode: the pair's output device leaves saturation and the offset moves by about 5 mV for the 100 mV drop
      - blocks offset_shift_cm in one mode
      - the trip was first set above the low-power balanced output as planned; that left a fast-mode systematic offset of 8 to 15 mV that moved by 1.55 mV at sf. The output stage is now a copy of the mirror diode loaded by a cascoded sink that follows the tail line, so it trips at the balanced output in both modes (see Changes below)
-     - cm_shift bench at every corner, both modes: largest shift 0.199 mV (sf, fast) against 1 mV; offset sigma over 100 samples 4.14 to 4.35 mV in both modes at every corner (CI run)
+     - cm_shift bench at every corner, both modes: largest shift 0.212 mV (sf, fast) against 1 mV; offset sigma over 100 samples 4.16 to 4.37 mV in both modes at every corner (CI run of commit 45ad466)
    * - 6
      - The array alone can exceed the standby limit
      - ff 1.32 V 70 C: 0.4 to 1.6 uA estimated for 256 cells
      - blocks standby_current
      - one cell measured first; the footer is built only if 256 cells exceed 0.8 uA
-     - cell_leakage bench at ff (signoff sim): 1.157 nA a cell in either state, 0.296 uA for 256 cells, so no footer. Standby bench at ff: standby bench at ff (CI run): 0.333 uA, 0 retention errors
+     - cell_leakage bench at ff (signoff sim): 1.157 nA a cell in either state, 0.296 uA for 256 cells, so no footer. Standby bench at ff (CI run of commit 45ad466): 0.334 uA, 0 retention errors
    * - 7
      - An sg13_lv header of the needed width leaks too much
      - ff 1.32 V 70 C: 0.01 to 1.4 uA over 50 to 190 um
      - risks standby_current
      - sg13_hv_pmos header, 400 um as planned (4.3 pA/um off at ff 70 C, 1.2 uA/um at 30 mV at ss 0 C), now 800 um (note on testbench failures), gate driven by a weak inverter; 5 pF VDDP decap
-     - standby bench at ff: standby bench at ff (CI run): 0.333 uA, 0 retention errors
+     - standby bench at ff (CI run of commit 45ad466): 0.334 uA, 0 retention errors
    * - 8
      - Fast access understated clock to SAE, and grows with the period
      - ss 1.08 V: 0.8 ns from the falling edge to SAE; access is T/2 + 2 ns and passes 6 ns below about 120 MHz
      - risks access_fast in use
      - budget 4.5 ns at 200 MHz; the README states that access times hold at 200 MHz and grow by half of any longer period
-     - pattern bench at 200 MHz: access_fast_ns at most 4.58 ns (tt) in the CI run, at 200 MHz
+     - pattern bench at 200 MHz: access_fast_ns at most 4.41 ns (ss) where the runs finished, in the CI run of commit 45ad466; no value at sf and ff (listed)
    * - 9
      - Two planted faults could not fail their rows
      - a mirror at minimum length but the plan's width still gives 5.3 mV; one missing tie stays within LU.b of another
@@ -72,37 +72,37 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - ss 0 C: the pass device carries only leakage at its DC point while a precharge draws about 70 uA for 5 ns
      - risks the function rows
      - loads from ss 0 C leakage to the ff recharge average, each with and without the 40 lines; a 2 uA bleed; Miller compensation of about 1.4 pF and a 0.5 uA OTA tail
-     - vpre_loop bench at every corner (CI run), four loads each: lowest phase margin 54.4 deg (tt), 60.7 (ss), 50.4 (ff), 55.1 (sf), 54.9 (fs)
+     - vpre_loop bench at every corner (CI run of commit 45ad466), four loads each: lowest phase margin 54.4 deg (tt), 60.7 (ss), 50.4 (ff), 55.1 (sf), 54.9 (fs)
    * - 11
      - The stacked replica's NMOS feed has no headroom
      - sf 1.08 V 70 C: the replica node about 25 mV above VDDP
      - risks the offset and shift rows at sf
      - margin by density alone; the stacked NMOS in an isolated p-well with its body tied to its source. The well's isolbox is left out of the schematic, because ngspice stopped on its junctions (note on the isolated p-well); it stands in signoff/pending
-     - startup bench prints the feed's V_DS: replica feed V_DS 206 mV at sf, 231 to 277 mV at the other corners (CI run)
+     - startup bench prints the feed's V_DS: replica feed V_DS 206 mV at sf, 231 to 277 mV at the other corners (CI run of commit 45ad466)
    * - 12
      - No start-up was planned or locked
      - sa_bias and vpre_gen from a supply ramp
      - blocks a check that the specification names
      - start-up path in sa_bias; line decaps sized so the lines settle within 1 us
-     - startup bench at every corner (CI run), 10 ns and 10 us ramps: worst 844 ns (ss, 10 ns ramp) and 917 ns (ff, 10 us ramp) of 1000
+     - startup bench at every corner (CI run of commit 45ad466), 10 ns and 10 us ramps: worst 844 ns (ss, 10 ns ramp) and 915 ns (ff, 10 us ramp) of 1000
    * - 13
      - A write can overwrite another word in its row
      - the last access used column 0; a write of row 5, column 1 whose WDE arrives before the new mux select pulls a column 0 bitline low through the old switch, and the cell at row 5, column 0 flips when its wordline rises
      - corrupts stored data
      - WL_EN and WDE rise only after delay cells that outlast the row and column decode (0.5 to 0.7 ns after RA and CA at every corner in the sequencer bench)
-     - pattern bench: every consecutive pair of writes changes column, all 256 cells are preset, and every cell is checked at the end; @@ROW13@@
+     - pattern bench: every consecutive pair of writes changes column, all 256 cells are preset, and every cell is checked at the end; in the CI run of commit 45ad466, 0 errors at tt, ss and fs; the sf run stopped in ngspice and the ff run did not finish, so they gave no count (listed under function_corners)
    * - 14
      - At a slow clock the floating bitlines leak while the latch is open
      - 32 kHz, ff 1.32 V 70 C, a read whose 15 column neighbours hold the opposite value: the high bitline leaks away within about 10 us and Q can flip before LAT_EN falls
      - wrong read data at a legal clock
      - the wordline stays high until LAT_EN has fallen, so the read cell holds its bitlines
-     - slow_read bench at ff (project row slow_clock_read): @@ROW14@@
+     - slow_read bench at ff (project row slow_clock_read): 0 errors in the CI run of commit 45ad466
    * - 15
      - The 1 us wake time is not guaranteed
      - ss 1.08 V 0 C: 300 ns for VDDP to rise and up to 900 ns for the bias to settle, so the first reads after RST_N can use an unsettled tail and VPRE
      - wrong reads after wake
      - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads 16 words from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners)
-     - standby bench at every corner (CI run), retention errors: @@ROW15@@
+     - standby bench at every corner, retention errors: in the CI run of commit 45ad466, 0 at tt, ff and fs; the ss run stopped in ngspice at 1.53 us, in the reads after wake, and 0 at sf; listed under wake_retention_corners
 
 Changes after the review
 ------------------------

@@ -24,27 +24,27 @@ Pomra is a 256-bit synchronous SRAM macro for a battery microcontroller on IHP S
 
 ## Results
 
-Every figure below is from the schematic: leaf cells with estimated wire loads, the decoders and column slices as SPICE, and the sequencer as the kit's standard-cell transistors. None is from an extracted layout yet, so the rows that the specification takes on the extracted core are judged on the schematic until the sense amplifiers and the column mux are drawn. All of them come from one run of .ci/run (`signoff run signoff/pomra.toml`) on commit e881c3f, at the five corners of the lock (tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C, fs 1.08 V 0 C), with the worst corner named.
+Every figure below is from the schematic: leaf cells with estimated wire loads, the decoders and column slices as SPICE, and the sequencer as the kit's standard-cell transistors. None is from an extracted layout yet, so the rows that the specification takes on the extracted core are judged on the schematic until the sense amplifiers and the column mux are drawn. All of them come from one run of .ci/run (`signoff run signoff/pomra.toml`) on commit 45ad466, at the five corners of the lock (tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C, fs 1.08 V 0 C), with the worst corner named. That run ended SIGNOFF FAIL, and only on two goal rows, bitline_sigmas_fast and bitline_sigmas_lowpower, whose bitline figures had no value at sf and ff; those two rows were then added to signoff/pending, and the whole run was not repeated after that (a run of the goals check alone showed them covered).
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| function_typical | 0 errors | 20 | tt | not met, in signoff/pending |
-| function_corners | 0 errors | 20 at tt; the other corners were still running | tt | not met, in signoff/pending |
-| access_fast | 6 ns | 4.58 ns | tt | met on the schematic |
-| access_fast_stretch | 4 ns (stretch) | 4.58 ns | tt | stretch, printed only |
-| access_lowpower | 25 ns | 183.09 ns | tt | not met, in signoff/pending |
-| read_energy_fast | 2 pJ | 1.980 pJ (sequencer 0.88 pJ) | tt | met |
-| offset_sigma_fast | 8 mV | 4.17 mV, 100 samples | fs | met on the schematic |
-| offset_sigma_lowpower | 8 mV | 4.35 mV, 100 samples | ss | met on the schematic |
-| bitline_differential_fast | 6 offset sigmas (goal) | 872 mV | tt | met |
-| bitline_differential_lowpower | 6 offset sigmas (goal) | 899 mV | tt | met |
-| offset_shift_cm | 1 mV | 0.199 mV | sf lowpower=0 | met |
-| standby_current | 1 uA | 0.333 uA | ff | met |
+| function_typical | 0 errors | 0 | tt | met |
+| function_corners | 0 errors | 0 at tt, ss and fs; ngspice stopped at 1,088 ns at sf; ff did not finish in 60 minutes | sf, ff | not met, in signoff/pending |
+| access_fast | 6 ns | 4.41 ns where the runs finished; no value at sf and ff | ss | not met (no value at two corners), in signoff/pending |
+| access_fast_stretch | 4 ns (stretch) | 4.41 ns | ss | stretch, printed only |
+| access_lowpower | 25 ns | 6.37 ns where the runs finished; no value at sf and ff | fs | not met (no value at two corners), in signoff/pending |
+| read_energy_fast | 2 pJ | 1.949 pJ (sequencer 0.878 pJ) | tt | met |
+| offset_sigma_fast | 8 mV | 4.19 mV, 100 samples | fs | met on the schematic |
+| offset_sigma_lowpower | 8 mV | 4.37 mV, 100 samples | ss | met on the schematic |
+| bitline_differential_fast | 6 offset sigmas (goal) | 674 mV where the runs finished | ss | printed |
+| bitline_differential_lowpower | 6 offset sigmas (goal) | 704 mV where the runs finished | ss | printed |
+| offset_shift_cm | 1 mV | 0.212 mV | sf lowpower=0 | met |
+| standby_current | 1 uA | 0.334 uA | ff | met |
 | standby_retention | 0 errors | 0 | ff | met |
 | vpre_phase_margin | 45 deg | 50.4 deg | ff | met |
-| bias_startup | 1000 ns | 917 ns | ff ramp 10000 | met |
-| wake_retention_corners (own row) | 0 errors | 496 | worst of five (fs) | not met, in signoff/pending |
-| slow_clock_read (own row) | 0 errors | not measured | ff | not met, in signoff/pending |
+| bias_startup | 1000 ns | 915 ns | ff ramp 10000 | met |
+| wake_retention_corners (own row) | 0 errors | 0 at tt, ff and fs; ngspice stopped at 1.53 us at ss; 0 at sf | ss | not met, in signoff/pending |
+| slow_clock_read (own row) | 0 errors | 0 | ff | met |
 | model_offset_sigma_fast | as locked | no figure |  | pending: not built |
 | model_offset_sigma_lowpower | as locked | no figure |  | pending: not built |
 | logic_bench_failures | as locked | no figure |  | pending: not built |
@@ -55,22 +55,22 @@ Every figure below is from the schematic: leaf cells with estimated wire loads, 
 | flow_clock_period | as locked | no figure |  | pending: not built |
 | flow_derate | as locked | no figure |  | pending: not built |
 
-The last two rows with figures are the project's own: a wake from sleep with RST_N raised exactly 1 us after SLEEP falls, at every corner, and one read with a 32 kHz cycle while every column neighbour holds the opposite value. Items that are not built yet, and every row that is not met, stand in signoff/pending with their reasons.
+The two own rows are the project's: a wake from sleep with RST_N raised exactly 1 us after SLEEP falls, at every corner, and one read with a 32 kHz cycle while every column neighbour holds the opposite value. The runs that gave no value stopped with ngspice's "timestep too small" at a sense-enable edge, or ran out of their minutes; the note "Testbench failures met on the way" has what was tried. Items that are not built yet, and every row that is not met, stand in signoff/pending with their reasons.
 
 Minutes of each run, from the CI run above (one ngspice thread a run, eight runs at a time on eight cores; the time from a run's deck being written to its log's last line):
 
 | bench | runs | longest run, minutes | all runs, minutes |
 |---|---|---|---|
-| pattern | 5 | 34.6 | 70 |
-| energy | 1 | 4.5 | 4 |
-| standby | 5 | 30.6 | 80 |
-| slow_read | 1 | 13.9 | 14 |
-| offset | 1000 | 0.0 | 11 |
+| pattern | 5 | 40.4 | 133 |
+| energy | 1 | 4.7 | 5 |
+| standby | 5 | 44.0 | 107 |
+| slow_read | 1 | 35.3 | 35 |
+| offset | 1000 | 0.0 | 16 |
 | cm_shift | 10 | 0.0 | 0 |
 | vpre_loop | 5 | 0.0 | 0 |
-| startup | 10 | 0.2 | 1 |
+| startup | 10 | 0.3 | 1 |
 
-The whole of .ci/run took more than 37 (the run had not finished when this table was made; pattern at ss, ff, sf and fs, standby at sf and slow_read were still running) minutes of wall time.
+The whole of .ci/run took 64 minutes of wall time.
 
 ## Ports
 
