@@ -143,8 +143,8 @@ class Bench:
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
         self.max_step = 0.2     # ns; ngspice also caps the step at the print step
         # Looser than the defaults on currents and voltages; truncation error at ngspice's
-        # default trtol of 7, since trtol=10 let steps run across edges that then stopped the
-        # sf, ss and standby runs with "timestep too small" (note on testbench failures).
+        # default trtol of 7. Neither trtol=10 nor 7 kept some runs from stopping with
+        # "timestep too small" at sense edges (note on testbench failures).
         # The 1 TOhm shunt on every node adds about 1 pA a node.
         self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12"
 

@@ -17,5 +17,5 @@ C {sg13g2_pr/cap_cmim.sym} 240 60 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=
 C {lab_pin.sym} 240 30 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 240 90 0 1 {name=l6 lab=VSS}
 T {thick oxide: 4.3 pA/um off at ff 70 C, about 3.4 nA for the whole device} 150 -110 0 0 0.2 0.2 {}
-T {1.2 uA/um at 30 mV at ss 1.08 V 0 C, so 800 um gives 4 mV at the 0.17 mA read average and about 30 Ohm behind the decap; at 400 um the ss and sf runs stopped at sense edges} 150 -90 0 0 0.2 0.2 {}
+T {1.2 uA/um at 30 mV at ss 1.08 V 0 C, so 800 um gives 4 mV at the 0.17 mA read average and about 30 Ohm behind the decap; twice the 400 um first cut, for a stiffer VDDP at sense edges} 150 -90 0 0 0.2 0.2 {}
 T {VDDP decap, about 5 pF: carries each access's charge peak} 280 50 0 0 0.2 0.2 {}

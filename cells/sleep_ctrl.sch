@@ -51,5 +51,5 @@ C {lab_pin.sym} 420 130 0 1 {name=l30 lab=stack}
 C {lab_pin.sym} 420 190 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 160 0 1 {name=l32 lab=VSS}
 T {always-on domain: minimum widths, leakage only} 100 -140 0 0 0.2 0.2 {}
-T {weak inverter: about 20 uA into the 800 um header's gate, so VDDP ramps in about 0.2 us and the inrush stays small} 200 -120 0 0 0.2 0.2 {}
+T {weak inverter: twice the width it had for the 400 um header, for twice the gate charge, so the wake ramp and the inrush stay as they were} 200 -120 0 0 0.2 0.2 {}
 T {CLAMP = SLEEP or not RST_N} 400 -120 0 0 0.2 0.2 {}

@@ -45,4 +45,6 @@ Every stop came about 0.3 ns after a falling clock edge in fast mode and 0.65 ns
 - the header replaced by 0.1 Ohm, so that VDDP is stiff: passed 219 ns.
 - the header at 800 um instead of 400 um: passed 232 ns.
 
-At ss 0 C the 400 um header is about 60 Ohm, so VDDP sits behind 0.3 ns of header and decap and dips at each sense edge. The header is now 800 um, which halves the average drop to about 4 mV at ss and costs about 1.7 nA more leakage at ff 70 C, and sleep_ctrl's gate inverter is twice as wide, so VDDP still ramps in about 0.2 us on wake. Why a softer VDDP stops ngspice rather than only slowing it was not found; the CI run is what shows whether the stops are gone at every corner.
+At ss 0 C the 400 um header is about 60 Ohm, so VDDP sits behind 0.3 ns of header and decap and dips at each sense edge. The header is now 800 um, which halves the average drop to about 4 mV at ss and costs about 1.7 nA more leakage at ff 70 C, and sleep_ctrl's gate inverter is twice as wide for the doubled gate charge (the ramp itself was not measured again; the wake runs at tt, ff, fs and sf read back with 0 errors). Why a softer VDDP stops ngspice rather than only slowing it was not found.
+
+The CI run of commit 45ad466, with the 800 um header, showed that the stops are not gone: the sf pattern run stopped at 1,088 ns and the ss standby run at 1.53 us, both at sense edges, and the ff pattern run did not finish in 60 minutes, where the earlier design's had taken 21. Trial runs of the ss standby deck at reltol 3e-4 and at maxord=1 ran to their ends with 0 retention errors. These runs stand in signoff/pending, and the tighter tolerance at every corner is the next thing to try.
