@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=LP}
-C {opin.sym} -300 100 0 0 {name=p2 lab=VBN}
+C {opin.sym} -300 0 0 0 {name=p1 lab=VBNF}
+C {opin.sym} -300 100 0 0 {name=p2 lab=VBNL}
 C {opin.sym} -300 200 0 0 {name=p3 lab=VBC}
 C {opin.sym} -300 300 0 0 {name=p4 lab=VBO}
 C {iopin.sym} -300 400 0 0 {name=p5 lab=VDDP}
@@ -59,24 +59,24 @@ T {weak pull-up, about 0.1 uA} 560 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 360 0 0 {name=l31 lab=PREF}
 C {lab_pin.sym} 860 330 0 1 {name=l32 lab=VDDP}
-C {lab_pin.sym} 860 390 0 1 {name=l33 lab=NBF}
+C {lab_pin.sym} 860 390 0 1 {name=l33 lab=VBNF}
 C {lab_pin.sym} 860 360 0 1 {name=l34 lab=VDDP}
 T {0.5 uA into the fast diode} 880 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 360 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 360 0 0 {name=l35 lab=NBF}
-C {lab_pin.sym} 1180 330 0 1 {name=l36 lab=NBF}
+C {lab_pin.sym} 1140 360 0 0 {name=l35 lab=VBNF}
+C {lab_pin.sym} 1180 330 0 1 {name=l36 lab=VBNF}
 C {lab_pin.sym} 1180 390 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1180 360 0 1 {name=l38 lab=VSS}
 T {fast diode: tail W/L over 20} 1200 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 360 0 0 {name=M10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 360 0 0 {name=l39 lab=PREF}
 C {lab_pin.sym} 1500 330 0 1 {name=l40 lab=VDDP}
-C {lab_pin.sym} 1500 390 0 1 {name=l41 lab=NBL}
+C {lab_pin.sym} 1500 390 0 1 {name=l41 lab=VBNL}
 C {lab_pin.sym} 1500 360 0 1 {name=l42 lab=VDDP}
 T {0.25 uA into the low-power diode} 1520 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=M11 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 360 0 0 {name=l43 lab=NBL}
-C {lab_pin.sym} 1820 330 0 1 {name=l44 lab=NBL}
+C {lab_pin.sym} 1780 360 0 0 {name=l43 lab=VBNL}
+C {lab_pin.sym} 1820 330 0 1 {name=l44 lab=VBNL}
 C {lab_pin.sym} 1820 390 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1820 360 0 1 {name=l46 lab=VSS}
 T {low-power diode: tail W/L over 4} 1840 410 0 0 0.2 0.2 {}
@@ -98,38 +98,16 @@ C {lab_pin.sym} 860 590 0 1 {name=l56 lab=NC}
 C {lab_pin.sym} 860 650 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 860 620 0 1 {name=l58 lab=VSS}
 T {sets the tail at V_DSsat + 10 mV (fs) to 60 mV (sf)} 880 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 620 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 620 0 0 {name=l59 lab=LPB}
-C {lab_pin.sym} 1180 590 0 1 {name=l60 lab=VBN}
-C {lab_pin.sym} 1180 650 0 1 {name=l61 lab=NBF}
-C {lab_pin.sym} 1180 620 0 1 {name=l62 lab=VSS}
-T {fast line select} 1200 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 620 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 620 0 0 {name=l63 lab=LP}
-C {lab_pin.sym} 1500 590 0 1 {name=l64 lab=VBN}
-C {lab_pin.sym} 1500 650 0 1 {name=l65 lab=NBL}
-C {lab_pin.sym} 1500 620 0 1 {name=l66 lab=VSS}
-T {low-power line select} 1520 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 620 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 620 0 0 {name=l67 lab=LP}
-C {lab_pin.sym} 1820 590 0 1 {name=l68 lab=VDDP}
-C {lab_pin.sym} 1820 650 0 1 {name=l69 lab=LPB}
-C {lab_pin.sym} 1820 620 0 1 {name=l70 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 880 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 880 0 0 {name=l71 lab=LP}
-C {lab_pin.sym} 220 850 0 1 {name=l72 lab=LPB}
-C {lab_pin.sym} 220 910 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 220 880 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 850 0 1 {name=l75 lab=NBF}
-C {lab_pin.sym} 520 910 0 1 {name=l76 lab=VSS}
-T {fast line decap, small enough to charge in 0.5 us} 560 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 880 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 850 0 1 {name=l77 lab=NBL}
-C {lab_pin.sym} 840 910 0 1 {name=l78 lab=VSS}
-T {low-power line decap} 880 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1160 880 0 0 {name=C3 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 850 0 1 {name=l79 lab=VBC}
-C {lab_pin.sym} 1160 910 0 1 {name=l80 lab=VSS}
-T {cascode line decap} 1200 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 620 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1160 590 0 1 {name=l59 lab=VBNF}
+C {lab_pin.sym} 1160 650 0 1 {name=l60 lab=VSS}
+T {fast line decap, small enough to charge in 0.5 us} 1200 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 620 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 590 0 1 {name=l61 lab=VBNL}
+C {lab_pin.sym} 1480 650 0 1 {name=l62 lab=VSS}
+T {low-power line decap} 1520 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 620 0 0 {name=C3 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 590 0 1 {name=l63 lab=VBC}
+C {lab_pin.sym} 1800 650 0 1 {name=l64 lab=VSS}
+T {cascode line decap} 1840 670 0 0 0.2 0.2 {}
 T {generated by cells/gen_analog_cells.py; edit the generator, not this file} -300 -200 0 0 0.2 0.2 {}

@@ -4,23 +4,23 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -49.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -62 0 0 0.2 0.2 {}
-P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=LP dir=in}
-L 4 -150 -40 -130 -40 {}
-T {LP} -125 -44 0 0 0.2 0.2 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=VBN dir=out}
-L 4 130 -40 150 -40 {}
-T {VBN} 125 -44 0 1 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=VBC dir=out}
-L 4 130 -20 150 -20 {}
-T {VBC} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VBO dir=out}
-L 4 130 0 150 0 {}
-T {VBO} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VDDP dir=inout}
-L 7 130 20 150 20 {}
-T {VDDP} 125 16 0 1 0.2 0.2 {}
-B 5 147.5 37.5 152.5 42.5 {name=VSS dir=inout}
-L 7 130 40 150 40 {}
-T {VSS} 125 36 0 1 0.2 0.2 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=VBNF dir=out}
+L 4 130 -50 150 -50 {}
+T {VBNF} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=VBNL dir=out}
+L 4 130 -30 150 -30 {}
+T {VBNL} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=VBC dir=out}
+L 4 130 -10 150 -10 {}
+T {VBC} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VBO dir=out}
+L 4 130 10 150 10 {}
+T {VBO} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VDDP dir=inout}
+L 7 130 30 150 30 {}
+T {VDDP} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
+L 7 130 50 150 50 {}
+T {VSS} 125 46 0 1 0.2 0.2 {}

@@ -7,11 +7,13 @@ E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 100 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 200 0 0 {name=p3 lab=OUT}
-C {ipin.sym} -300 300 0 0 {name=p4 lab=SAE}
-C {ipin.sym} -300 400 0 0 {name=p5 lab=VBN}
-C {ipin.sym} -300 500 0 0 {name=p6 lab=VBC}
-C {iopin.sym} -300 600 0 0 {name=p7 lab=VDDP}
-C {iopin.sym} -300 700 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -300 300 0 0 {name=p4 lab=SAEF}
+C {ipin.sym} -300 400 0 0 {name=p5 lab=SAEL}
+C {ipin.sym} -300 500 0 0 {name=p6 lab=VBNF}
+C {ipin.sym} -300 600 0 0 {name=p7 lab=VBNL}
+C {ipin.sym} -300 700 0 0 {name=p8 lab=VBC}
+C {iopin.sym} -300 800 0 0 {name=p9 lab=VDDP}
+C {iopin.sym} -300 900 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 220 70 0 1 {name=l2 lab=X}
@@ -41,70 +43,98 @@ C {lab_pin.sym} 1460 100 0 0 {name=l17 lab=VBC}
 C {lab_pin.sym} 1500 70 0 1 {name=l18 lab=CS}
 C {lab_pin.sym} 1500 130 0 1 {name=l19 lab=T}
 C {lab_pin.sym} 1500 100 0 1 {name=l20 lab=VSS}
-T {cascode: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V} 1520 150 0 0 0.2 0.2 {}
+T {cascode, shared by both tails: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V} 1520 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M6 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 100 0 0 {name=l21 lab=VBN}
+C {lab_pin.sym} 1780 100 0 0 {name=l21 lab=VBNF}
 C {lab_pin.sym} 1820 70 0 1 {name=l22 lab=T}
-C {lab_pin.sym} 1820 130 0 1 {name=l23 lab=SW}
+C {lab_pin.sym} 1820 130 0 1 {name=l23 lab=SWF}
 C {lab_pin.sym} 1820 100 0 1 {name=l24 lab=VSS}
-T {tail: 20 squares, mirrors the sa_bias diodes at 20:1 and 4:1} 1840 150 0 0 0.2 0.2 {}
+T {fast tail: 20 squares, 20:1 on the fast diode} 1840 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 360 0 0 {name=l25 lab=SAE}
-C {lab_pin.sym} 220 330 0 1 {name=l26 lab=SW}
+C {lab_pin.sym} 180 360 0 0 {name=l25 lab=SAEF}
+C {lab_pin.sym} 220 330 0 1 {name=l26 lab=SWF}
 C {lab_pin.sym} 220 390 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 360 0 1 {name=l28 lab=VSS}
-T {sense enable switch: under 10 mV at the ff tail current} 240 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 360 0 0 {name=M8 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 360 0 0 {name=l29 lab=X}
-C {lab_pin.sym} 540 330 0 1 {name=l30 lab=VDDP}
-C {lab_pin.sym} 540 390 0 1 {name=l31 lab=PD}
-C {lab_pin.sym} 540 360 0 1 {name=l32 lab=VDDP}
-T {output stage: half of M3, trips at the balanced X} 560 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 360 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 360 0 0 {name=l33 lab=SAEB}
-C {lab_pin.sym} 860 330 0 1 {name=l34 lab=PD}
-C {lab_pin.sym} 860 390 0 1 {name=l35 lab=OUT}
-C {lab_pin.sym} 860 360 0 1 {name=l36 lab=VDDP}
-T {disconnects M8 while SAE is low and X floats; on the drain side, so the trip does not move} 880 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 360 0 0 {name=M9 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 360 0 0 {name=l37 lab=VBC}
-C {lab_pin.sym} 1180 330 0 1 {name=l38 lab=OUT}
-C {lab_pin.sym} 1180 390 0 1 {name=l39 lab=OC}
-C {lab_pin.sym} 1180 360 0 1 {name=l40 lab=VSS}
-T {sink cascode: a quarter of M5} 1200 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 360 0 0 {name=M10 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 360 0 0 {name=l41 lab=VBN}
-C {lab_pin.sym} 1500 330 0 1 {name=l42 lab=OC}
-C {lab_pin.sym} 1500 390 0 1 {name=l43 lab=OS}
-C {lab_pin.sym} 1500 360 0 1 {name=l44 lab=VSS}
-T {sink: a quarter of the tail in either mode} 1520 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 360 0 0 {name=l45 lab=VDDP}
-C {lab_pin.sym} 1820 330 0 1 {name=l46 lab=OS}
-C {lab_pin.sym} 1820 390 0 1 {name=l47 lab=VSS}
+T {fast enable switch: under 10 mV at the ff tail current} 240 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=M17 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 360 0 0 {name=l29 lab=VBNL}
+C {lab_pin.sym} 540 330 0 1 {name=l30 lab=T}
+C {lab_pin.sym} 540 390 0 1 {name=l31 lab=SWL}
+C {lab_pin.sym} 540 360 0 1 {name=l32 lab=VSS}
+T {low-power tail: same density as the fast one at a tenth of the current, so both sit in one window} 560 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 360 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 360 0 0 {name=l33 lab=SAEL}
+C {lab_pin.sym} 860 330 0 1 {name=l34 lab=SWL}
+C {lab_pin.sym} 860 390 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 860 360 0 1 {name=l36 lab=VSS}
+T {low-power enable switch} 880 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 360 0 0 {name=M8 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 360 0 0 {name=l37 lab=X}
+C {lab_pin.sym} 1180 330 0 1 {name=l38 lab=VDDP}
+C {lab_pin.sym} 1180 390 0 1 {name=l39 lab=PD}
+C {lab_pin.sym} 1180 360 0 1 {name=l40 lab=VDDP}
+T {output stage: half of M3, trips at the balanced X} 1200 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 360 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 360 0 0 {name=l41 lab=SAEB}
+C {lab_pin.sym} 1500 330 0 1 {name=l42 lab=PD}
+C {lab_pin.sym} 1500 390 0 1 {name=l43 lab=OUT}
+C {lab_pin.sym} 1500 360 0 1 {name=l44 lab=VDDP}
+T {disconnects M8 while both enables are low and X floats; on the drain side, so the trip does not move} 1520 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 360 0 0 {name=M9 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 360 0 0 {name=l45 lab=VBC}
+C {lab_pin.sym} 1820 330 0 1 {name=l46 lab=OUT}
+C {lab_pin.sym} 1820 390 0 1 {name=l47 lab=OC}
 C {lab_pin.sym} 1820 360 0 1 {name=l48 lab=VSS}
-T {copies the drop of M7 at a quarter of its current} 1840 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M12 l=0.13u w=5.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 620 0 0 {name=l49 lab=SAE}
-C {lab_pin.sym} 220 590 0 1 {name=l50 lab=VBN}
-C {lab_pin.sym} 220 650 0 1 {name=l51 lab=VBN}
+T {sink cascode: a quarter of M5} 1840 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M10 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 620 0 0 {name=l49 lab=VBNF}
+C {lab_pin.sym} 220 590 0 1 {name=l50 lab=OC}
+C {lab_pin.sym} 220 650 0 1 {name=l51 lab=OSF}
 C {lab_pin.sym} 220 620 0 1 {name=l52 lab=VSS}
-T {VBN kick cancel: returns the charge the tail draws when SAE rises, 9.8 fC at tt; gate on SAE, so its channel sits on the static VBN} 240 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 620 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 620 0 0 {name=l53 lab=SAE}
-C {lab_pin.sym} 540 590 0 1 {name=l54 lab=VDDP}
-C {lab_pin.sym} 540 650 0 1 {name=l55 lab=SAEB}
-C {lab_pin.sym} 540 620 0 1 {name=l56 lab=VDDP}
-T {local SAE inverter} 560 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 620 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 620 0 0 {name=l57 lab=SAE}
-C {lab_pin.sym} 860 590 0 1 {name=l58 lab=SAEB}
-C {lab_pin.sym} 860 650 0 1 {name=l59 lab=VSS}
+T {fast sink: a quarter of the fast tail} 240 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 620 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 620 0 0 {name=l53 lab=SAEF}
+C {lab_pin.sym} 540 590 0 1 {name=l54 lab=OSF}
+C {lab_pin.sym} 540 650 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 540 620 0 1 {name=l56 lab=VSS}
+T {copies the drop of M7 at a quarter of its current} 560 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 620 0 0 {name=M19 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 620 0 0 {name=l57 lab=VBNL}
+C {lab_pin.sym} 860 590 0 1 {name=l58 lab=OC}
+C {lab_pin.sym} 860 650 0 1 {name=l59 lab=OSL}
 C {lab_pin.sym} 860 620 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 620 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 620 0 0 {name=l61 lab=SAEB}
-C {lab_pin.sym} 1180 590 0 1 {name=l62 lab=OUT}
+T {low-power sink: a quarter of the low-power tail} 880 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 620 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 620 0 0 {name=l61 lab=SAEL}
+C {lab_pin.sym} 1180 590 0 1 {name=l62 lab=OSL}
 C {lab_pin.sym} 1180 650 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1180 620 0 1 {name=l64 lab=VSS}
-T {clears OUT between reads, so a read of 0 needs no slew from the 0.25 uA sink} 1200 670 0 0 0.2 0.2 {}
+T {low-power sink switch} 1200 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 620 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 620 0 0 {name=l65 lab=SAEF}
+C {lab_pin.sym} 1500 590 0 1 {name=l66 lab=VDDP}
+C {lab_pin.sym} 1500 650 0 1 {name=l67 lab=SN}
+C {lab_pin.sym} 1500 620 0 1 {name=l68 lab=VDDP}
+T {local NOR of the two enables} 1520 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 620 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 620 0 0 {name=l69 lab=SAEL}
+C {lab_pin.sym} 1820 590 0 1 {name=l70 lab=SN}
+C {lab_pin.sym} 1820 650 0 1 {name=l71 lab=SAEB}
+C {lab_pin.sym} 1820 620 0 1 {name=l72 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 880 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 880 0 0 {name=l73 lab=SAEF}
+C {lab_pin.sym} 220 850 0 1 {name=l74 lab=SAEB}
+C {lab_pin.sym} 220 910 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 220 880 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 880 0 0 {name=l77 lab=SAEL}
+C {lab_pin.sym} 540 850 0 1 {name=l78 lab=SAEB}
+C {lab_pin.sym} 540 910 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 540 880 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 880 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 880 0 0 {name=l81 lab=SAEB}
+C {lab_pin.sym} 860 850 0 1 {name=l82 lab=OUT}
+C {lab_pin.sym} 860 910 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 860 880 0 1 {name=l84 lab=VSS}
+T {clears OUT between reads, so a read of 0 needs no slew from the sink} 880 930 0 0 0.2 0.2 {}
 T {generated by cells/gen_analog_cells.py; edit the generator, not this file} -300 -200 0 0 0.2 0.2 {}
