@@ -12,8 +12,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 WHOLE_BENCHES := pattern energy standby slow_read
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells symbols array benches rtl check-array check-benches unit test pattern clean
-all: cells rtl check-array check-benches
+.PHONY: all cells symbols array benches rtl layout check-array check-benches unit test pattern clean
+all: cells rtl layout check-array check-benches
 
 # leaf netlists
 cells: $(NETLISTS)
@@ -55,6 +55,19 @@ build/rtl/sequencer.json: rtl/sequencer.sv rtl/synth.ys
 	yosys -q -l build/rtl/synth.log -s rtl/synth.ys
 build/rtl/sequencer.spice: build/rtl/sequencer.json rtl/json2spice.py
 	$(PYTHON) rtl/json2spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice $< > $@.tmp && mv $@.tmp $@
+
+# drawn cells, placed and wired by Magic scripts
+# A Tcl error ends a script before it writes the GDS, and the test below then stops make.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := sense_amp column_mux
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "error: Magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
 # tests: the scripts' own unit tests, then every signoff configuration
 unit:
