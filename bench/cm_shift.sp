@@ -7,10 +7,10 @@ sense amplifier offset shift for a 100 mV common-mode drop
 Vvdd vdd 0 {vdd}
 Vvddp vddp_source 0 {vddp}
 Rvddp vddp_source vddp 2
-Vlp lp_source 0 {lowpower*vddp}
-Rlp lp_source lp 300
-Vsae sae_source 0 {vddp}
-Rsae sae_source sae 300
+Vsaef saef_source 0 {(1-lowpower)*vddp}
+Rsaef saef_source saef 300
+Vsael sael_source 0 {lowpower*vddp}
+Rsael sael_source sael 300
 Vlat lat_source 0 {vddp}
 Rlat lat_source lat_en 300
 Vsel sel_source 0 {vddp}
@@ -24,7 +24,7 @@ Rselb2 sel_source selb2 300
 Rselb3 sel_source selb3 300
 
 * bias and precharge level
-Xbias lp vbn vbc vbo vddp 0 sa_bias
+Xbias vbnf vbnl vbc vbo vddp 0 sa_bias
 Xvpre vbo vpre vddp 0 vpre_gen
 
 * bitline differential around VPRE plus a common-mode step
@@ -48,12 +48,13 @@ Rblb3 vpre blb3 300
 Xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vddp 0 column_mux
 Cwire_dl dl 0 20f
 Cwire_dlb dlb 0 20f
-Xsense dl dlb sense_out sae vbn vbc vddp 0 sense_amp
+Xsense dl dlb sense_out saef sael vbnf vbnl vbc vddp 0 sense_amp
 Xlatch sense_out lat_en q vddp 0 data_latch
 Cq q 0 10f
 
 .option method=gear reltol=1e-4
 .csparam vhalf={vddp/2}
+.csparam lowpower={lowpower}
 
 .control
 set num_threads=1
@@ -77,7 +78,9 @@ op
 let pair_margin_p = @n.xsense.xm1.nsg13_lv_nmos[vds] - @n.xsense.xm1.nsg13_lv_nmos[vdss]
 let pair_margin_n = @n.xsense.xm2.nsg13_lv_nmos[vds] - @n.xsense.xm2.nsg13_lv_nmos[vdss]
 let pair_margin = 1000*min(pair_margin_p, pair_margin_n)
-let tail_margin = 1000*(@n.xsense.xm6.nsg13_lv_nmos[vds] - @n.xsense.xm6.nsg13_lv_nmos[vdss])
+let tail_margin_f = @n.xsense.xm6.nsg13_lv_nmos[vds] - @n.xsense.xm6.nsg13_lv_nmos[vdss]
+let tail_margin_l = @n.xsense.xm17.nsg13_lv_nmos[vds] - @n.xsense.xm17.nsg13_lv_nmos[vdss]
+let tail_margin = 1000*((1-lowpower)*tail_margin_f + lowpower*tail_margin_l)
 let cascode_margin = 1000*(@n.xsense.xm5.nsg13_lv_nmos[vds] - @n.xsense.xm5.nsg13_lv_nmos[vdss])
 echo "pair_vds_margin_low_mv = $&pair_margin"
 echo "tail_vds_margin_low_mv = $&tail_margin"

@@ -18,6 +18,10 @@ SENTINEL = 1            # preset of every measured time; a failed measurement ke
 # rising edges from RST_N rising to the edge that accepts the first request
 RESET_LATENCY = 3
 
+# A low-power read ends at the first rising edge after the replica amplifier has resolved, about
+# 15 ns after the capturing edge at ss, so it takes five cycles at 200 MHz.
+LOWPOWER_READ_CYCLES = 5
+
 INCLUDES = """\
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/rtl/sequencer.spice
@@ -34,25 +38,30 @@ INPUTS = ["ce", "we", "lp", "a0", "a1", "a2", "a3", "a4", "a5", "d0", "d1", "d2"
 
 
 class Clock:
-    """Rising edges from FIRST_EDGE on; periods[k] is the cycle that starts at edge k."""
+    """Rising edges from `first` on; periods[k] is the cycle that starts at edge k.
 
-    def __init__(self, periods):
+    CLK is high for half of each cycle unless `highs` gives the high time of each cycle, which
+    lets a bench hold the clock low through a long cycle.
+    """
+
+    def __init__(self, periods, highs=None, first=FIRST_EDGE):
         self.periods = list(periods)
-        self.rises = [FIRST_EDGE]
+        self.highs = list(highs) if highs else [period / 2 for period in self.periods]
+        self.rises = [first]
         for period in self.periods:
             self.rises.append(self.rises[-1] + period)
 
     def rise(self, edge):
         return self.rises[edge]
 
-    def half(self, edge):
-        return self.periods[edge] / 2
+    def fall(self, edge):
+        return self.rises[edge] + self.highs[edge]
 
     def source(self):
         points = [(0.0, 0)]
-        for edge, period in enumerate(self.periods):
+        for edge, high in enumerate(self.highs):
             rise = self.rises[edge]
-            points += [(rise, 0), (rise + EDGE, 1), (rise + period / 2, 1), (rise + period / 2 + EDGE, 0)]
+            points += [(rise, 0), (rise + EDGE, 1), (rise + high, 1), (rise + high + EDGE, 0)]
         return pwl_lines("clk", points, CLOCK_OHMS)
 
 
@@ -62,10 +71,16 @@ class Op:
     def __init__(self, kind, row, column, data, lowpower, edge):
         self.kind, self.row, self.column = kind, row, column
         self.data, self.lowpower, self.edge = data, lowpower, edge
+        self.late_lowpower = False
+        self.length = None
 
     @property
     def cycles(self):
-        return 4 if (self.kind == "r" and self.lowpower) else 2
+        if self.length:
+            return self.length
+        if self.kind == "r" and self.lowpower:
+            return LOWPOWER_READ_CYCLES
+        return 2
 
     @property
     def address(self):
@@ -141,22 +156,29 @@ class Bench:
         self.finals = []
         self.includes = INCLUDES
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
-        self.max_step = 0.2     # ns; ngspice also caps the step at the print step
-        # Looser than the defaults on currents and voltages; truncation error at ngspice's
-        # default trtol of 7. Neither trtol=10 nor 7 kept some runs from stopping with
-        # "timestep too small" at sense edges (note on testbench failures).
-        # The 1 TOhm shunt on every node adds about 1 pA a node.
-        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12"
+        self.max_step = 1.0     # ns; ngspice also caps the step at the print step, and meas interpolates
+        # Looser than the defaults on currents and voltages, with KLU, which gives the same
+        # timepoints as the default solver and a faster operating point. The 1 TOhm shunt on
+        # every node adds about 1 pA a node.
+        self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12 klu"
 
     # stimulus
-    def request(self, kind, row, column, data=0, lowpower=False, edge=None):
+    def request(self, kind, row, column, data=0, lowpower=False, edge=None, late_lowpower=False):
+        """One request, set up from the falling edge before `edge` until the falling edge after it.
+
+        With late_lowpower, LP rises 0.15 ns after the capturing edge, while READY is still high,
+        and must not change the access that edge accepted.
+        """
         op = Op(kind, row, column, data, lowpower, edge)
         self.ops.append(op)
-        start = self.clock.rise(edge) - self.clock.half(edge - 1)
-        end = self.clock.rise(edge) + self.clock.half(edge)
+        start = self.clock.fall(edge - 1)
+        end = self.clock.fall(edge)
         self.levels["ce"] += [(start, 1), (end, 0)]
         self.levels["we"].append((start, 1 if kind == "w" else 0))
         self.levels["lp"].append((start, 1 if lowpower else 0))
+        if late_lowpower:
+            self.levels["lp"].append((self.clock.rise(edge) + 0.15, 1))
+            op.late_lowpower = True
         for bit in range(6):
             self.levels["a%d" % bit].append((start, (op.address >> bit) & 1))
         if kind == "w":
@@ -166,8 +188,13 @@ class Bench:
 
     # checks
     def check_reads(self, skip_access=()):
-        """Samples Q at the end of every read, times it and takes the differential at SAE."""
-        self.saves += ["v(q%d)" % bit for bit in range(BITS)] + ["v(xdut.sae)"]
+        """Samples Q at the end of every read, times it, and takes the differential at SAE.
+
+        The latch's resolve margin is the time from the last Q bit crossing half the supply to
+        LAT_EN falling, over the reads that are timed.
+        """
+        self.saves += ["v(q%d)" % bit for bit in range(BITS)]
+        self.saves += ["v(xdut.saef)", "v(xdut.sael)", "v(xdut.lat_en)"]
         self.saves += ["v(xdut.xbit%d.dl) v(xdut.xbit%d.dlb)" % (bit, bit) for bit in range(BITS)]
         lines = []
         for index, op in enumerate(self.ops):
@@ -180,14 +207,25 @@ class Bench:
                 continue
             tag = "r%d" % index
             mode = "lowpower" if op.lowpower else "fast"
+            enable = "v(xdut.sael)" if op.lowpower else "v(xdut.saef)"
+            other = "v(xdut.saef)" if op.lowpower else "v(xdut.sael)"
+            end = edge + sum(self.clock.periods[op.edge:op.edge + op.cycles])
             expected = word_of(self.state, op.row, op.column)
-            sample = edge + sum(self.clock.periods[op.edge:op.edge + op.cycles]) - 0.1
+            sample = end - 0.1
             lines.append("* read %d: word %d, %s, expects %X" % (index, op.address, mode, expected))
             lines.append("let tclk_%s = %d" % (tag, SENTINEL))
             lines.append("meas tran tclk_%s when v(clk)=$&half rise=1 td=%.7gn" % (tag, edge - 1.0))
             lines.append("let tsae_%s = %d" % (tag, SENTINEL))
-            lines.append("meas tran tsae_%s when v(xdut.sae)=$&half rise=1 td=%.7gn" % (tag, edge))
-            lines.append("let errors = errors + (tclk_%s eq %d) + (tsae_%s eq %d)" % (tag, SENTINEL, tag, SENTINEL))
+            lines.append("meas tran tsae_%s when %s=$&half rise=1 td=%.7gn" % (tag, enable, edge))
+            lines.append("let tlat_%s = %d" % (tag, SENTINEL))
+            lines.append("meas tran tlat_%s when v(xdut.lat_en)=$&half fall=1 td=$&tsae_%s" % (tag, tag))
+            lines.append("let errors = errors + (tclk_%s eq %d) + (tsae_%s eq %d) + (tlat_%s eq %d)"
+                         % (tag, SENTINEL, tag, SENTINEL, tag, SENTINEL))
+            # the other mode's enable stays low through the whole read
+            lines.append("let other_%s = 10" % tag)
+            lines.append("meas tran other_%s max %s from=%.7gn to=%.7gn" % (tag, other, edge, end))
+            lines.append("let errors = errors + (other_%s gt half)" % tag)
+            lines.append("let settled_%s = 0" % tag)
             for bit in range(BITS):
                 level = (expected >> bit) & 1
                 name = "%s_%d" % (tag, bit)
@@ -210,6 +248,33 @@ class Bench:
                 lines.append("if tq_%s - tclk_%s gt slowest_%s" % (name, tag, mode))
                 lines.append("  let slowest_%s = tq_%s - tclk_%s" % (mode, name, tag))
                 lines.append("end")
+                lines.append("if tq_%s gt settled_%s" % (name, tag))
+                lines.append("  let settled_%s = tq_%s" % (tag, name))
+                lines.append("end")
+            if index not in skip_access:
+                lines.append("if tlat_%s - settled_%s lt margin_%s" % (tag, tag, mode))
+                lines.append("  let margin_%s = tlat_%s - settled_%s" % (mode, tag, tag))
+                lines.append("end")
+        self.checks.append("\n".join(lines))
+
+    def check_departures(self, first_edge):
+        """Largest departure of VPRE and of each tail line from its level just before `first_edge`."""
+        self.saves += ["v(xdut.vpre)", "v(xdut.vbnf)", "v(xdut.vbnl)"]
+        before = self.clock.rise(first_edge) - 1.0
+        lines = ["* VPRE and the tail lines against their levels before the first access"]
+        for node, figure in (("vpre", "vpre_error_mv"), ("vbnf", "tail_departure_fast_mv"),
+                             ("vbnl", "tail_departure_lowpower_mv")):
+            lines += [
+                "let rest_%s = -1" % node,
+                "let top_%s = 10" % node,
+                "let bottom_%s = -10" % node,
+                "meas tran rest_%s find v(xdut.%s) at=%.7gn" % (node, node, before),
+                "meas tran top_%s max v(xdut.%s) from=%.7gn" % (node, node, before),
+                "meas tran bottom_%s min v(xdut.%s) from=%.7gn" % (node, node, before),
+                "let errors = errors + (rest_%s lt 0)" % node,
+                "let %s = 1000 * max(top_%s - rest_%s, rest_%s - bottom_%s)" % (figure, node, node, node, node),
+            ]
+            self.figures.append(figure)
         self.checks.append("\n".join(lines))
 
     def check_cells(self, at_ns, counter="errors"):
@@ -255,15 +320,15 @@ class Bench:
             # Rough levels of the bias and regulator nodes, a starting guess only. Without them
             # the operating point fell into gmin stepping for minutes at every corner.
             parts += ["", "* starting guess for the bias and VPRE loops",
-                      ".nodeset v(xdut.vbo)=0.27 v(xdut.xbias.pref)={vdd-0.48} v(xdut.vbn)=0.3"
-                      " v(xdut.vbc)=0.48 v(xdut.vpre)={vdd-0.25}",
+                      ".nodeset v(xdut.vbo)=0.27 v(xdut.xbias.pref)={vdd-0.48} v(xdut.vbnf)=0.3"
+                      " v(xdut.vbnl)=0.2 v(xdut.vbc)=0.48 v(xdut.vpre)={vdd-0.25}",
                       ".nodeset v(xdut.xvpre.nr)={vdd-0.5} v(xdut.xvpre.vr)={vdd-0.25}"
                       " v(xdut.xvpre.pg)={vdd-0.45} v(xdut.vddp)={vdd}"]
         parts += [""] + self.extra_netlist + [
             "",
             ".control",
             "set num_threads=1",
-            wrap("save " + " ".join(self.saves)),
+            wrap("save " + " ".join(dict.fromkeys(self.saves))),
             "tran %.7gn %.7gn" % (self.max_step, stop_ns),
             "let half = vdd / 2",
             "let errors = 0",
@@ -271,6 +336,8 @@ class Bench:
             "let slowest_lowpower = 0",
             "let smallest_fast = 10",
             "let smallest_lowpower = 10",
+            "let margin_fast = 1",
+            "let margin_lowpower = 1",
         ]
         parts += self.checks
         parts += self.finals
@@ -285,7 +352,12 @@ def mode_figures(bench):
         "let access_lowpower_ns = slowest_lowpower * 1e9",
         "let bitline_differential_fast_mv = smallest_fast * 1e3",
         "let bitline_differential_lowpower_mv = smallest_lowpower * 1e3",
+        "let resolve_margin_fast_ns = margin_fast * 1e9",
+        "let resolve_margin_lowpower_ns = margin_lowpower * 1e9",
     ]
+    bench.figures += ["access_fast_ns", "access_lowpower_ns", "bitline_differential_fast_mv",
+                      "bitline_differential_lowpower_mv", "resolve_margin_fast_ns",
+                      "resolve_margin_lowpower_ns"]
 
 
 def pattern():
@@ -293,63 +365,80 @@ def pattern():
 
     Writes in fast mode, reads fast, reads low-power, writes the inverse in low-power mode, reads
     low-power, then fast. Every other cell is preset at random and must keep its value, and each
-    addressed word starts opposite to its first write.
+    addressed word starts opposite to its first write. LP rises just after the edge that accepts
+    the last fast read before the low-power reads, which must stay a fast read.
     """
     contents = random_contents(seed=5)
     words = [(row, row & 3) for row in range(ROWS)]
     for row, column in words:
         store(contents, row, column, checkerboard(row) ^ 0xF)
     bench = Bench("Pomra pattern: checkerboard and inverse on 16 words, fast and low-power reads",
-                  Clock([PERIOD] * 300), contents)
+                  Clock([PERIOD] * 400), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     edge = 6
     # the inverse is read from word 1 on, so every read flips every Q bit
     groups = [("w", False, False, range(16)), ("r", False, False, range(16)),
               ("r", True, False, range(16)), ("w", True, True, range(16)),
               ("r", True, True, [*range(1, 16), 0]), ("r", False, True, [*range(1, 16), 0])]
-    for kind, lowpower, inverse, order in groups:
-        for index in order:
+    for group, (kind, lowpower, inverse, order) in enumerate(groups):
+        for position, index in enumerate(order):
             row, column = words[index]
-            op = bench.request(kind, row, column, checkerboard(row, inverse), lowpower, edge)
+            late = group == 1 and position == len(order) - 1
+            op = bench.request(kind, row, column, checkerboard(row, inverse), lowpower, edge, late)
             edge += op.cycles
     stop = bench.clock.rise(edge) + 1.0
     first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
     bench.check_reads(skip_access={first_read})
+    bench.check_departures(bench.ops[0].edge)
     bench.check_cells(stop - 0.1)
-    bench.figures += ["access_fast_ns", "access_lowpower_ns",
-                      "bitline_differential_fast_mv", "bitline_differential_lowpower_mv"]
     mode_figures(bench)
     return bench.deck(stop)
 
 
 def energy():
-    """Two writes, then back-to-back fast reads of two words whose every bit differs."""
+    """Two writes, then reads of two words whose every bit differs: fast and low-power, 200 and 20 MHz.
+
+    Each group's first two reads settle the latches and the lines, and the rest are measured over
+    whole read cycles, so every group's energy includes its idle current.
+    """
     contents = random_contents(seed=7)
-    bench = Bench("Pomra energy: fast reads that change every Q bit", Clock([PERIOD] * 60), contents)
+    slow = 10 * PERIOD
+    groups = [("read_energy_pj", False, PERIOD, 6), ("read_energy_lowpower_pj", True, PERIOD, 6),
+              ("read_energy_20mhz_pj", False, slow, 4), ("read_energy_lowpower_20mhz_pj", True, slow, 4)]
+    periods = [PERIOD] * 10
+    for _, lowpower, period, reads in groups:
+        cycles = LOWPOWER_READ_CYCLES if lowpower and period == PERIOD else 2
+        periods += [period] * (cycles * reads)
+    periods += [PERIOD] * 4
+    bench = Bench("Pomra energy: reads that change every Q bit, both modes, 200 and 20 MHz",
+                  Clock(periods), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
-    bench.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12"
     words = [(0, 0, checkerboard(0)), (1, 1, checkerboard(1))]
     edge = 6
     for row, column, data in words:
         bench.request("w", row, column, data, False, edge)
         edge += 2
-    reads = 8
-    for index in range(reads):
-        row, column, _ = words[index % 2]
-        bench.request("r", row, column, 0, False, edge)
-        edge += 2
-    # the first two reads settle the latches; the last six are measured
-    start = bench.clock.rise(edge - 12)
-    end = bench.clock.rise(edge)
-    # only levels: the first read starts from the latches' state after reset
+    windows = []
+    for figure, lowpower, period, reads in groups:
+        cycles = LOWPOWER_READ_CYCLES if lowpower and period == PERIOD else 2
+        for index in range(reads):
+            row, column, _ = words[index % 2]
+            op = bench.request("r", row, column, 0, lowpower, edge)
+            op.length = cycles
+            if index == 2:
+                start = bench.clock.rise(edge)
+            edge += op.cycles
+        windows.append((figure, start, bench.clock.rise(edge), reads - 2))
+    # levels only: the first read starts from the latches' state after reset
     bench.check_reads(skip_access=set(range(len(bench.ops))))
     bench.extra_netlist += [
         "* twin sequencer on its own supply, loaded like the macro's lines, for its share",
         "Vseq vseq 0 {vdd}",
-        "Xtwin clk rst_n ce we lp a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 tra0 tra1 tra2 tra3 tca0 tca1",
-        "+ tdw0 tdw1 tdw2 tdw3 tlps tpre_b twl_en twde tsae tlat_en tready vseq 0 sequencer",
+        "Xtwin clk rst_n ce we lp a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 xdut.resolved tra0 tra1 tra2 tra3",
+        "+ tca0 tca1 tdw0 tdw1 tdw2 tdw3 tpre_b twl_en twde tsaef tsael tlat_en tready vseq 0 sequencer",
         "Ctwin_pre_b tpre_b 0 130f",
-        "Ctwin_sae tsae 0 40f",
+        "Ctwin_saef tsaef 0 40f",
+        "Ctwin_sael tsael 0 40f",
         "Ctwin_lat_en tlat_en 0 20f",
         "Ctwin_wde twde 0 20f",
         "Ctwin_wl_en twl_en 0 15f",
@@ -357,31 +446,41 @@ def energy():
         "\n".join("Ctwin_ra%d tra%d 0 15f" % (bit, bit) for bit in range(4)),
         "\n".join("Ctwin_ca%d tca%d 0 15f" % (bit, bit) for bit in range(2)),
         "\n".join("Ctwin_dw%d tdw%d 0 10f" % (bit, bit) for bit in range(4)),
-        "Ctwin_lps tlps 0 10f",
     ]
     bench.saves += ["i(vseq)"]
-    bench.finals += [
-        "meas tran charge integ i(vdd) from=%.7gn to=%.7gn" % (start, end),
-        "meas tran sequencer_charge integ i(vseq) from=%.7gn to=%.7gn" % (start, end),
-        "let read_energy_pj = -charge * vdd / 6 * 1e12",
-        "let sequencer_energy_pj = -sequencer_charge * vdd / 6 * 1e12",
-    ]
-    bench.figures += ["read_energy_pj", "sequencer_energy_pj"]
-    return bench.deck(end + 0.5)
+    for figure, start, end, count in windows:
+        share = figure.replace("read_energy", "sequencer_energy")
+        bench.finals += [
+            "let charge = 1",
+            "let sequencer_charge = 1",
+            "meas tran charge integ i(vdd) from=%.7gn to=%.7gn" % (start, end),
+            "meas tran sequencer_charge integ i(vseq) from=%.7gn to=%.7gn" % (start, end),
+            "let errors = errors + (charge gt 0) + (sequencer_charge gt 0)",
+            "let %s = -charge * vdd / %d * 1e12" % (figure, count),
+            "let %s = -sequencer_charge * vdd / %d * 1e12" % (share, count),
+        ]
+        bench.figures += [figure, share]
+    return bench.deck(windows[-1][2] + 0.5)
 
 
 def standby():
-    """Sleep with the array preset, then wake: RST_N rises exactly 1 us after SLEEP falls."""
+    """Sleep with the array preset, then wake: RST_N rises exactly 1 us after SLEEP falls.
+
+    The clock is held low through sleep and wake, since nothing is clocked there, and runs at
+    200 MHz from shortly before RST_N rises.
+    """
     contents = random_contents(seed=11)
-    bench = Bench("Pomra standby and wake: current in sleep, then reads from the first accepted edge",
-                  Clock([PERIOD] * 320), contents)
-    sleep_end = 402.5
+    sleep_end = 302.5
     wake = sleep_end + 1000.0
+    first = wake - 2.5
+    bench = Bench("Pomra standby and wake: current in sleep, then reads from the first accepted edge",
+                  Clock([PERIOD] * 40, first=first), contents)
     bench.sleep = [(0.0, 1), (sleep_end, 0)]
     bench.max_step = 1.0
     bench.rst_n = [(0.0, 0), (wake, 1)]
-    edge = next(k for k, rise in enumerate(bench.clock.rises) if rise > wake) + RESET_LATENCY - 1
-    for row in range(ROWS):
+    # four reads, one in each mux column, from the first accepted edge
+    edge = RESET_LATENCY
+    for row in (0, 5, 10, 15):
         bench.request("r", row, row & 3, 0, False, edge)
         edge += 2
     stop = bench.clock.rise(edge) + 1.0
@@ -389,7 +488,9 @@ def standby():
     bench.check_reads(skip_access=set(range(len(bench.ops))))
     bench.check_cells(stop - 0.1)
     bench.finals += [
+        "let sleep_current = 1",
         "meas tran sleep_current avg i(vdd) from=200n to=%.7gn" % (sleep_end - 2.5),
+        "let errors = errors + (sleep_current gt 0)",
         "let standby_ua = -sleep_current * 1e6",
         "let retention_errors = errors",
     ]
@@ -400,8 +501,8 @@ def standby():
 def slow_read():
     """One read with a 32 kHz cycle, each addressed bit opposite to the other 15 cells of its column.
 
-    The clock runs at 200 MHz through reset and again after the slow cycle, so only the read's
-    capture and sense phases are slow.
+    A fast read of a neighbouring word in the same columns comes first, so every Q bit changes and
+    the slow read is timed. The clock runs at 200 MHz around the slow cycle.
     """
     contents = [[0] * COLUMNS for _ in range(ROWS)]
     row, column, data = 5, 1, 0xA
@@ -416,11 +517,11 @@ def slow_read():
                   Clock([PERIOD] * fast_cycles + [slow] + [PERIOD] * 3), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     bench.max_step = 100.0
+    bench.request("r", 6, column, 0, False, fast_cycles - 2)
     op = bench.request("r", row, column, 0, False, fast_cycles)
     stop = bench.clock.rise(fast_cycles + 3) + 1.0
-    # Q starts from whatever the latches held after reset, so it need not move: no access time
     bench.check_reads(skip_access={0})
-    # the latch is still open just before the edge that ends the slow cycle
+    # Q still holds the word just before the edge that ends the slow cycle
     late = bench.clock.rise(op.edge + 1) - 5.0
     lines = []
     for bit in range(BITS):
@@ -430,6 +531,8 @@ def slow_read():
         lines.append("let errors = errors + (abs(%s - %d * vdd) gt half)" % (name, (data >> bit) & 1))
     bench.checks.append("\n".join(lines))
     bench.check_cells(stop - 0.1)
+    bench.finals.append("let access_ns = slowest_fast * 1e9")
+    bench.figures.append("access_ns")
     return bench.deck(stop)
 
 

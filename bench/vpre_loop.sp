@@ -7,9 +7,8 @@ VPRE regulator loop gain at each load
 Vvdd vdd 0 {vdd}
 Vvddp vddp_source 0 {vddp}
 Rvddp vddp_source vddp 2
-Rlp lp 0 300
 
-Xbias lp vbn vbc vbo vddp 0 sa_bias
+Xbias vbnf vbnl vbc vbo vddp 0 sa_bias
 Xvpre vbo vpre vddp 0 vpre_gen
 
 * load: DC sink, and the 40 lines (16 BL, 16 BLB at 20 fF, 4 DL, 4 DLB at 45 fF)

@@ -47,30 +47,51 @@ def c(name, a, b_, w, l, why=""): return dict(t="c", name=name, p=a, m=b_, w=w, 
 W = str(Path(__file__).resolve().parent) + "/"
 
 
-sa = sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAEF"),("i","SAEL"),("i","VBNF"),("i","VBNL"),("i","VBC"),("io","VDDP"),("io","VSS")], [
-    n("M1", "X", "INP", "CS", "VSS", "4u", "0.5u", 2, "pair: 2 um^2 for 3.9 mV of dVth, small source cap"),
-    n("M2", "Y", "INN", "CS", "VSS", "4u", "0.5u", 2, "pair: matched to M1"),
-    p("M3", "Y", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror diode: W/L 16 lowers V_SG and lifts the pair's upper edge"),
-    p("M4", "X", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror: matched to M3"),
-    n("M5", "CS", "VBC", "T", "VSS", "10u", "0.5u", 2, "cascode, shared by both tails: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V"),
-    n("M6", "T", "VBNF", "SWF", "VSS", "10u", "0.5u", 2, "fast tail: 20 squares, 20:1 on the fast diode"),
-    n("M7", "SWF", "SAEF", "VSS", "VSS", "2u", "0.13u", 1, "fast enable switch: under 10 mV at the ff tail current"),
-    n("M17", "T", "VBNL", "SWL", "VSS", "10u", "0.5u", 2, "low-power tail: same density as the fast one at a tenth of the current, so both sit in one window"),
-    n("M18", "SWL", "SAEL", "VSS", "VSS", "0.5u", "0.13u", 1, "low-power enable switch"),
-    p("M8", "PD", "X", "VDDP", "VDDP", "2u", "0.25u", 1, "output stage: half of M3, trips at the balanced X"),
-    p("M16", "OUT", "SAEB", "PD", "VDDP", "1u", "0.13u", 1, "disconnects M8 while both enables are low and X floats; on the drain side, so the trip does not move"),
-    n("M9", "OUT", "VBC", "OC", "VSS", "2.5u", "0.5u", 1, "sink cascode: a quarter of M5"),
-    n("M10", "OC", "VBNF", "OSF", "VSS", "2.5u", "0.5u", 1, "fast sink: a quarter of the fast tail"),
-    n("M11", "OSF", "SAEF", "VSS", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
-    n("M19", "OC", "VBNL", "OSL", "VSS", "2.5u", "0.5u", 1, "low-power sink: a quarter of the low-power tail"),
-    n("M20", "OSL", "SAEL", "VSS", "VSS", "0.5u", "0.13u", 1, "low-power sink switch"),
-    p("M13", "SN", "SAEF", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local NOR of the two enables"),
-    p("M21", "SAEB", "SAEL", "SN", "VDDP", "0.3u", "0.13u", 1, ""),
-    n("M14", "SAEB", "SAEF", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
-    n("M22", "SAEB", "SAEL", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
-    n("M15", "OUT", "SAEB", "VSS", "VSS", "0.15u", "0.13u", 1, "clears OUT between reads, so a read of 0 needs no slew from the sink"),
-])
-open(W+"sense_amp.sch","w").write(sa)
+def sense_amp(pair_p="4u", pair_p_fingers=2, pair_p_why="pair: 2 um^2 for 3.9 mV of dVth, small source cap",
+              buffered=False):
+    out = "RAW" if buffered else "OUT"
+    buffer = [
+        p("M23", "RAWB", "RAW", "VDDP", "VDDP", "0.6u", "0.13u", 1, "output buffer: the slow low-power edge would clock a flop"),
+        n("M24", "RAWB", "RAW", "VSS", "VSS", "0.3u", "0.13u", 1, ""),
+        p("M25", "OUT", "RAWB", "VDDP", "VDDP", "0.6u", "0.13u", 1, ""),
+        n("M26", "OUT", "RAWB", "VSS", "VSS", "0.3u", "0.13u", 1, ""),
+    ] if buffered else []
+    return sch([("i","INP"),("i","INN"),("o","OUT"),("i","SAEF"),("i","SAEL"),("i","VBNF"),("i","VBNL"),("i","VBC"),("io","VDDP"),("io","VSS")], [
+        n("M1", "X", "INP", "CS", "VSS", pair_p, "0.5u", pair_p_fingers, pair_p_why),
+        n("M2", "Y", "INN", "CS", "VSS", "4u", "0.5u", 2, "pair: matched to M1"),
+        p("M3", "Y", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror diode: W/L 16 lowers V_SG and lifts the pair's upper edge"),
+        p("M4", "X", "Y", "VDDP", "VDDP", "4u", "0.25u", 2, "mirror: matched to M3"),
+        n("M5", "CS", "VBC", "T", "VSS", "10u", "0.5u", 2, "cascode, shared by both tails: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V"),
+        n("M6", "DF", "VBNF", "VSS", "VSS", "10u", "0.5u", 2, "fast tail: 20 squares, 20:1 on the fast diode"),
+        n("M7", "T", "SAEF", "DF", "VSS", "2u", "0.13u", 1, "fast enable switch: under 10 mV at the ff tail current"),
+        n("M17", "DL", "VBNL", "VSS", "VSS", "10u", "0.5u", 2, "low-power tail: same density as the fast one at a tenth of the current, so both sit in one window"),
+        n("M18", "T", "SAEL", "DL", "VSS", "0.5u", "0.13u", 1, "low-power enable switch"),
+        p("M8", "PD", "X", "VDDP", "VDDP", "2u", "0.25u", 1, "output stage: half of M3, trips at the balanced X"),
+        p("M16", out, "SAEB", "PD", "VDDP", "1u", "0.13u", 1, "disconnects M8 while both enables are low and X floats; on the drain side, so the trip does not move"),
+        n("M9", out, "VBC", "OC", "VSS", "2.5u", "0.5u", 1, "sink cascode: a quarter of M5"),
+        n("M10", "OSF", "VBNF", "VSS", "VSS", "2.5u", "0.5u", 1, "fast sink: a quarter of the fast tail"),
+        n("M11", "OC", "SAEF", "OSF", "VSS", "0.5u", "0.13u", 1, "copies the drop of M7 at a quarter of its current"),
+        n("M19", "OSL", "VBNL", "VSS", "VSS", "2.5u", "0.5u", 1, "low-power sink: a quarter of the low-power tail"),
+        n("M20", "OC", "SAEL", "OSL", "VSS", "0.5u", "0.13u", 1, "low-power sink switch"),
+        p("M13", "SN", "SAEF", "VDDP", "VDDP", "0.3u", "0.13u", 1, "local NOR of the two enables"),
+        p("M21", "SAEB", "SAEL", "SN", "VDDP", "0.3u", "0.13u", 1, ""),
+        n("M14", "SAEB", "SAEF", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
+        n("M22", "SAEB", "SAEL", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
+        n("M15", out, "SAEB", "VSS", "VSS", "0.15u", "0.13u", 1, "clears OUT between reads, so a read of 0 needs no slew from the sink"),
+        p("M27", "SAEON", "SAEB", "VDDP", "VDDP", "0.3u", "0.13u", 1, ""),
+        n("M28", "SAEON", "SAEB", "VSS", "VSS", "0.15u", "0.13u", 1, ""),
+        p("M29", "X", "SAEON", "Y", "VDDP", "0.3u", "0.13u", 1, "equalizes X and Y between reads; X otherwise stays low after a 1 and starts the next read resolved"),
+    ] + buffer)
+
+
+open(W+"sense_amp.sch","w").write(sense_amp())
+
+# The replica takes both inputs at VPRE. Its wider M1 pulls X down as a small input would, so
+# OUT rises a little after a real amplifier with 60 mV has resolved, in either mode. A wider
+# skew is slower, not faster, because M1's drains load X.
+open(W+"sense_replica.sch","w").write(sense_amp("8u", 4, "skew: twice M2, resolves 0.5 ns (fast) to 3 ns (low power) after an amplifier with 60 mV at ss",
+                                                 buffered=True))
+
 
 bias = sch([("o","VBNF"),("o","VBNL"),("o","VBC"),("o","VBO"),("io","VDDP"),("io","VSS")], [
     n("M1", "VBO", "VBO", "VSS", "VSS", "1u", "1u", 1, "reference diode, also VBO"),
@@ -107,8 +128,8 @@ vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M10", "PG", "OA", "VDDP", "VDDP", "2u", "1u", 1, ""),
     n("M11", "OT", "VBO", "VSS", "VSS", "1u", "1u", 1, "OTA tail, 0.5 uA, low gm for phase margin"),
     p("M12", "VPRE", "PG", "VDDP", "VDDP", "10u", "0.13u", 2, "pass device, sources only"),
-    n("M13", "VPRE", "VBO", "VSS", "VSS", "4u", "1u", 1, "bleed, 2 uA"),
+    n("M13", "VPRE", "VBO", "VSS", "VSS", "8u", "1u", 1, "bleed, about 5 uA: the pass device idles nearer a burst's current, so PG moves less when one starts"),
     c("C1", "PG", "VPRE", "26u", "26u", "Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us"),
-    c("C2", "VPRE", "VSS", "58u", "58u", "VPRE decap for the precharge burst"),
+    c("C2", "VPRE", "VSS", "82u", "82u", "VPRE decap, about 10 pF: a write restores some 200 fC through the precharge at once"),
 ])
 open(W+"vpre_gen.sch","w").write(vpre)

@@ -46,26 +46,26 @@ C {lab_pin.sym} 1500 100 0 1 {name=l20 lab=VSS}
 T {cascode, shared by both tails: 0.5 uA/sq at 10 uA keeps V_DSsat near 0.11 V} 1520 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M6 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 100 0 0 {name=l21 lab=VBNF}
-C {lab_pin.sym} 1820 70 0 1 {name=l22 lab=T}
-C {lab_pin.sym} 1820 130 0 1 {name=l23 lab=SWF}
+C {lab_pin.sym} 1820 70 0 1 {name=l22 lab=DF}
+C {lab_pin.sym} 1820 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 100 0 1 {name=l24 lab=VSS}
 T {fast tail: 20 squares, 20:1 on the fast diode} 1840 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 360 0 0 {name=l25 lab=SAEF}
-C {lab_pin.sym} 220 330 0 1 {name=l26 lab=SWF}
-C {lab_pin.sym} 220 390 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 220 330 0 1 {name=l26 lab=T}
+C {lab_pin.sym} 220 390 0 1 {name=l27 lab=DF}
 C {lab_pin.sym} 220 360 0 1 {name=l28 lab=VSS}
 T {fast enable switch: under 10 mV at the ff tail current} 240 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=M17 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 360 0 0 {name=l29 lab=VBNL}
-C {lab_pin.sym} 540 330 0 1 {name=l30 lab=T}
-C {lab_pin.sym} 540 390 0 1 {name=l31 lab=SWL}
+C {lab_pin.sym} 540 330 0 1 {name=l30 lab=DL}
+C {lab_pin.sym} 540 390 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 540 360 0 1 {name=l32 lab=VSS}
 T {low-power tail: same density as the fast one at a tenth of the current, so both sit in one window} 560 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 360 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 360 0 0 {name=l33 lab=SAEL}
-C {lab_pin.sym} 860 330 0 1 {name=l34 lab=SWL}
-C {lab_pin.sym} 860 390 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 860 330 0 1 {name=l34 lab=T}
+C {lab_pin.sym} 860 390 0 1 {name=l35 lab=DL}
 C {lab_pin.sym} 860 360 0 1 {name=l36 lab=VSS}
 T {low-power enable switch} 880 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 360 0 0 {name=M8 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -88,26 +88,26 @@ C {lab_pin.sym} 1820 360 0 1 {name=l48 lab=VSS}
 T {sink cascode: a quarter of M5} 1840 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M10 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 620 0 0 {name=l49 lab=VBNF}
-C {lab_pin.sym} 220 590 0 1 {name=l50 lab=OC}
-C {lab_pin.sym} 220 650 0 1 {name=l51 lab=OSF}
+C {lab_pin.sym} 220 590 0 1 {name=l50 lab=OSF}
+C {lab_pin.sym} 220 650 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 620 0 1 {name=l52 lab=VSS}
 T {fast sink: a quarter of the fast tail} 240 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 620 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 620 0 0 {name=l53 lab=SAEF}
-C {lab_pin.sym} 540 590 0 1 {name=l54 lab=OSF}
-C {lab_pin.sym} 540 650 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 540 590 0 1 {name=l54 lab=OC}
+C {lab_pin.sym} 540 650 0 1 {name=l55 lab=OSF}
 C {lab_pin.sym} 540 620 0 1 {name=l56 lab=VSS}
 T {copies the drop of M7 at a quarter of its current} 560 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 620 0 0 {name=M19 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 620 0 0 {name=l57 lab=VBNL}
-C {lab_pin.sym} 860 590 0 1 {name=l58 lab=OC}
-C {lab_pin.sym} 860 650 0 1 {name=l59 lab=OSL}
+C {lab_pin.sym} 860 590 0 1 {name=l58 lab=OSL}
+C {lab_pin.sym} 860 650 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 860 620 0 1 {name=l60 lab=VSS}
 T {low-power sink: a quarter of the low-power tail} 880 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 620 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 620 0 0 {name=l61 lab=SAEL}
-C {lab_pin.sym} 1180 590 0 1 {name=l62 lab=OSL}
-C {lab_pin.sym} 1180 650 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1180 590 0 1 {name=l62 lab=OC}
+C {lab_pin.sym} 1180 650 0 1 {name=l63 lab=OSL}
 C {lab_pin.sym} 1180 620 0 1 {name=l64 lab=VSS}
 T {low-power sink switch} 1200 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 620 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -137,4 +137,20 @@ C {lab_pin.sym} 860 850 0 1 {name=l82 lab=OUT}
 C {lab_pin.sym} 860 910 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 860 880 0 1 {name=l84 lab=VSS}
 T {clears OUT between reads, so a read of 0 needs no slew from the sink} 880 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 880 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 880 0 0 {name=l85 lab=SAEB}
+C {lab_pin.sym} 1180 850 0 1 {name=l86 lab=VDDP}
+C {lab_pin.sym} 1180 910 0 1 {name=l87 lab=SAEON}
+C {lab_pin.sym} 1180 880 0 1 {name=l88 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 880 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 880 0 0 {name=l89 lab=SAEB}
+C {lab_pin.sym} 1500 850 0 1 {name=l90 lab=SAEON}
+C {lab_pin.sym} 1500 910 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1500 880 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 880 0 0 {name=l93 lab=SAEON}
+C {lab_pin.sym} 1820 850 0 1 {name=l94 lab=Y}
+C {lab_pin.sym} 1820 910 0 1 {name=l95 lab=X}
+C {lab_pin.sym} 1820 880 0 1 {name=l96 lab=VDDP}
+T {equalizes X and Y between reads; X otherwise stays low after a 1 and starts the next read resolved} 1840 930 0 0 0.2 0.2 {}
 T {generated by cells/gen_analog_cells.py; edit the generator, not this file} -300 -200 0 0 0.2 0.2 {}

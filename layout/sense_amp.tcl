@@ -23,16 +23,21 @@ device M21 pmos 0.3  0.13  1  SAEB  SAEL  SN
 device M14 nmos 0.15 0.13  1  SAEB  SAEF  VSS
 device M22 nmos 0.15 0.13  1  SAEB  SAEL  VSS
 device M15 nmos 0.15 0.13  1  OUT   SAEB  VSS
+device M27 pmos 0.3  0.13  1  SAEON SAEB  VDDP
+device M28 nmos 0.15 0.13  1  SAEON SAEB  VSS
+device M29 pmos 0.3  0.13  1  X     SAEON Y
 
 start_cell sense_amp
 
 # Bottom up: tails and cascode, then the enable switches and output sinks
 # facing them, then the input pair, and the mirror facing the pair so that X
-# and Y stay short.
+# and Y stay short. X takes the pair's middle strip and the mirror's end
+# strips, and Y the other way round, so that both carry about the same wiring.
+# The equalizer M29 stands right of the mirror with its X strip nearest.
 row nmos {tap {d M5 M5 d} {d M6 M17 M17 M6 d} tap}
 row nmos {tap {M7} {M18} {M9} {d M10 M19 d} {M11} {M20} tap} flipped
-row nmos {tap {d M1 M2 M2 M1 d} {M15} {M14 M22} tap}
-row pmos {tap {d M4 M3 M3 M4 d} {M8} {M16} {M21 M13} tap} flipped
+row nmos {tap {d M2 M1 M1 M2 d} {M15} {M14 M22 M28} tap}
+row pmos {tap {d M4 M3 M3 M4 d} {M29} {M8} {M16} {M27 M13 M21} tap} flipped
 
 finish {INP INN OUT SAEF SAEL VBNF VBNL VBC VDDP VSS}
 write_gds

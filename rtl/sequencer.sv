@@ -1,13 +1,10 @@
-// Pomra access sequencer. The request latches follow A and WE while CLK is low and READY is
-// high, and close at the rising edge that accepts the request. The access then runs in
-// half-cycles: PRE_B, WL_EN and WDE in phase 1, SAE and LAT_EN from the falling edge (held
-// LP_WAIT more cycles in a low-power read), then one cycle of precharge with READY high. The
-// output stage is instanced cells, so the order of the control edges is set by structure and
-// delay cells rather than by the mapper.
+// Pomra access sequencer. The request latches follow A, WE, D and LP while CLK is low and READY
+// is high, and close at the rising edge that accepts the request. A read is then self-timed:
+// the wordline is a pulse cut by a delay chain, sense enable follows it, and the data latches
+// close when a replica sense amplifier has resolved. The access ends at the first rising edge
+// after that (a write at the next edge), and READY returns for one cycle of precharge.
 
-module sequencer #(
-    parameter int LP_WAIT = 2
-) (
+module sequencer (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CE,
@@ -15,19 +12,18 @@ module sequencer #(
     input  logic       LP,
     input  logic [5:0] A,
     input  logic [3:0] D,
+    input  logic       RESOLVED,
     output logic [3:0] RA,
     output logic [1:0] CA,
     output logic [3:0] DW,
-    output logic       LPS,
     output logic       PRE_B,
     output logic       WL_EN,
     output logic       WDE,
-    output logic       SAE,
+    output logic       SAEF,
+    output logic       SAEL,
     output logic       LAT_EN,
     output logic       READY
 );
-
-    localparam int WaitBits = $clog2(LP_WAIT + 1);
 
     // reset synchroniser, clocked only until it has released the sequencer
     logic [1:0] reset_sync;
@@ -46,16 +42,11 @@ module sequencer #(
     logic [1:0] column;
     logic [3:0] data;
     logic write, lowpower;
-    logic active, sense;
-    logic [WaitBits-1:0] wait_count;
-
-    logic accept, waiting, hold;
-    logic capture_open, data_open, wait_clock;
+    logic active, resolved;
+    logic accept, capture_open, data_open;
 
     (* keep *) sg13g2_nor2b_1 ready_gate (.Y(READY), .A(active), .B_N(reset_sync[1]));
     assign accept = CE & READY;
-    assign waiting = active & lowpower & ~write;
-    assign hold = waiting & (wait_count != '0);
 
     // latch gates
     // READY only changes while CLK is high, so neither gate can glitch. The write data opens on
@@ -64,14 +55,9 @@ module sequencer #(
     (* keep *) sg13g2_nor2b_1 capture_gate (.Y(capture_open), .A(CLK), .B_N(READY));
     (* keep *) sg13g2_and2_1 data_gate (.X(data_open), .A(capture_open), .B(WE));
 
-    // The wait counter steps on falling edges through a plain NOR, because waiting only
-    // changes while CLK is high. It counts 1, 2, 0 at the falling edges of a low-power read,
-    // and the access ends at the rising edge that finds it back at 0.
-    (* keep *) sg13g2_nor2_1 wait_gate (.Y(wait_clock), .A(CLK), .B(~waiting));
-
     // request latches
-    // A and WE reach the decoders during the low phase ahead of the accepting edge, so the
-    // decode has settled before WL_EN rises. They must hold until just after that edge.
+    // A, WE and LP reach the decoders and the sense enables during the low phase ahead of the
+    // accepting edge, so they have settled before WL_EN rises. They must hold until just after it.
     logic [5:0] address_held;
 
     for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_latch
@@ -79,6 +65,7 @@ module sequencer #(
                                          .GATE(capture_open), .RESET_B(RST_N));
     end
     (* keep *) sg13g2_dlhrq_1 write_latch (.Q(write), .D(WE), .GATE(capture_open), .RESET_B(RST_N));
+    (* keep *) sg13g2_dlhrq_1 lowpower_latch (.Q(lowpower), .D(LP), .GATE(capture_open), .RESET_B(RST_N));
     for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : data_latch
         (* keep *) sg13g2_dlhrq_1 latch (.Q(data[bit_index]), .D(D[bit_index]),
                                          .GATE(data_open), .RESET_B(RST_N));
@@ -86,43 +73,65 @@ module sequencer #(
     assign row = address_held[5:2];
     assign column = address_held[1:0];
 
-    // low-power wait counter
-    always_ff @(posedge wait_clock or negedge RST_N)
-        if (!RST_N) wait_count <= '0;
-        else if (wait_count == WaitBits'(LP_WAIT)) wait_count <= '0;
-        else wait_count <= wait_count + 1'b1;
-
     // access phase
+    // A write holds for one cycle. A read holds until the first rising edge that finds its latch
+    // closed. RESOLVED is asynchronous to CLK, and a flop that samples it just as it rises only
+    // decides between this edge and the next, both of which are correct.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) active <= 1'b0;
-        else active <= accept | hold;
+        else active <= accept | (active & ~write & ~resolved);
 
-    // A latch open while CLK is low costs less clock energy than a falling-edge flop. Its input
-    // takes READY for ~active, which saves an inverter on the busiest net.
-    (* keep *) sg13g2_dllrq_1 sense_latch (.Q(sense), .D(~(READY | write)), .GATE_N(CLK), .RESET_B(RST_N));
+    // wordline pulse
+    // WL_EN follows the access state by one delay cell, after PRE_B has turned precharge off.
+    // A tap of the chain cuts it again, early in a read and later in a write. Every tap is
+    // ANDed with the start, so the whole chain clears within a gate delay when the access ends.
+    logic started, reading, pulse_delayed, pulse_end, write_delayed, write_end, wordline_cut;
+    logic decode_delayed, sense_start;
 
-    // control edges
-    logic wordline_held, precharge_on;
+    (* keep *) sg13g2_dlygate4sd1_1 start_delay (.X(started), .A(active));
+    (* keep *) sg13g2_nor2b_1 read_gate (.Y(reading), .A(write), .B_N(started));
+    (* keep *) sg13g2_dlygate4sd1_1 pulse_delay (.X(pulse_delayed), .A(started));
+    (* keep *) sg13g2_and2_1 pulse_tap (.X(pulse_end), .A(pulse_delayed), .B(started));
+    (* keep *) sg13g2_dlygate4sd3_1 write_delay (.X(write_delayed), .A(pulse_end));
+    (* keep *) sg13g2_and2_1 write_tap (.X(write_end), .A(write_delayed), .B(started));
+    (* keep *) sg13g2_mux2_1 wordline_select (.X(wordline_cut), .A0(pulse_end), .A1(write_end),
+                                              .S(write));
+    (* keep *) sg13g2_nor2b_1 wordline_gate (.Y(WL_EN), .A(wordline_cut), .B_N(started));
 
-    (* keep *) sg13g2_and2_1 latch_gate (.X(LAT_EN), .A(sense), .B(active));
+    // SAE about one decoder delay after WL_EN falls, so the wordline is down before sensing
+    (* keep *) sg13g2_buf_1 decode_delay (.X(decode_delayed), .A(pulse_end));
+    (* keep *) sg13g2_and2_1 decode_tap (.X(sense_start), .A(decode_delayed), .B(reading));
 
-    // WL_EN is the access state delayed by one cell. The decodes have settled before the edge,
-    // so the delay only has to put its rise after PRE_B and its fall after LAT_EN, which falls
-    // straight from the state, so Q is latched before the bitlines move. SAE and WDE follow it.
-    (* keep *) sg13g2_dlygate4sd3_1 wordline_delay (.X(WL_EN), .A(active));
-    (* keep *) sg13g2_and2_2 sense_gate (.X(SAE), .A(sense), .B(WL_EN));
+    // The replica amplifier's output rises once it has resolved and falls again when its enable
+    // does, so it sets a latch that holds until the read's chain clears.
+    // The replica's wider input device makes it resolve later than an amplifier with 100 mV,
+    // which is the margin, so no delay cell follows it.
+    logic latch_closed, sense_closed, sense_on;
+
+    (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(1'b1), .GATE(RESOLVED),
+                                             .RESET_B(reading));
+    assign resolved = latch_closed;
+
+    // latch, then sense enable, then precharge
+    (* keep *) sg13g2_nor2b_1 latch_gate (.Y(LAT_EN), .A(latch_closed), .B_N(sense_start));
+    (* keep *) sg13g2_dlygate4sd1_1 sense_hold (.X(sense_closed), .A(latch_closed));
+    (* keep *) sg13g2_nor2b_1 sense_gate (.Y(sense_on), .A(sense_closed), .B_N(sense_start));
+    (* keep *) sg13g2_nor2b_2 fast_enable (.Y(SAEF), .A(lowpower), .B_N(sense_on));
+    (* keep *) sg13g2_and2_2 lowpower_enable (.X(SAEL), .A(lowpower), .B(sense_on));
+
     (* keep *) sg13g2_and2_1 write_gate (.X(WDE), .A(write), .B(WL_EN));
 
-    // precharge resumes one delay cell after WL_EN falls, to let the wordline drivers turn off
-    (* keep *) sg13g2_dlygate4sd1_1 precharge_delay (.X(wordline_held), .A(WL_EN));
-    (* keep *) sg13g2_nor2_1 precharge_gate (.Y(precharge_on), .A(active), .B(wordline_held));
+    // Precharge resumes one delay cell after WL_EN falls in a write, and as soon as sense enable
+    // has fallen in a read.
+    logic write_held, write_closed, finished_n, precharge_on;
+
+    (* keep *) sg13g2_dlygate4sd1_1 write_hold (.X(write_held), .A(write_end));
+    (* keep *) sg13g2_and2_1 write_done (.X(write_closed), .A(write_held), .B(write));
+    (* keep *) sg13g2_nor2_1 finished_gate (.Y(finished_n), .A(sense_closed), .B(write_closed));
+    (* keep *) sg13g2_nand2_1 precharge_gate (.Y(precharge_on), .A(active), .B(finished_n));
 
     // PRE_B driver, sized for edges under 0.4 ns at ss on the 16 precharge cells
     (* keep *) sg13g2_inv_4 pre_b_driver (.Y(PRE_B), .A(precharge_on));
-
-    // LP may only change while READY is high, so it is not latched
-    assign lowpower = LP;
-    (* keep *) sg13g2_buf_1 lowpower_buffer (.X(LPS), .A(LP));
 
     // the request latches drive their lines directly
     assign RA = row;

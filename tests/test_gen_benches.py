@@ -35,7 +35,10 @@ class Stub:
         self.cells = [row[:] for row in contents]
         self.q = [[(0.0, (q_start >> bit) & 1)] for bit in range(gen.BITS)]
         self.ready = [(0.0, 1)]
-        self.sae = [(0.0, 0)]
+        self.saef = [(0.0, 0)]
+        self.sael = [(0.0, 0)]
+        self.lat_en = [(0.0, 0)]
+        self.bias = {node: [(0.0, level)] for node, level in REST.items()}
         self.lines = {(kind, bit): [(0.0, VPRE)] for kind in ("dl", "dlb") for bit in range(gen.BITS)}
         self.missing = set()
 
@@ -44,12 +47,18 @@ class Stub:
         gen.store(self.cells, row, column, data)
 
     def read(self, row, column, edge, access, differential, lowpower=False):
-        """Q bit b settles `access[b]` ns after the clock, and the data lines part by `differential[b]` V at SAE."""
+        """Q bit b settles `access[b]` ns after the clock, and the data lines part by `differential[b]` V at SAE.
+
+        LAT_EN falls LATCH_CLOSE ns after the clock in either mode.
+        """
         self.bench.request("r", row, column, 0, lowpower, edge)
         word = gen.word_of(self.cells, row, column)
         rise = self.clock.rise(edge)
         sae = rise + (4.0 if lowpower else 0.8)
-        self.sae += [(sae, 1), (sae + 1.0, 0)]
+        enable = self.sael if lowpower else self.saef
+        close = rise + LATCH_CLOSE[lowpower]
+        enable += [(sae, 1), (close + 0.2, 0)]
+        self.lat_en += [(sae, 1), (close, 0)]
         for bit in range(gen.BITS):
             level = (word >> bit) & 1
             self.q[bit].append((rise + access[bit], level))
@@ -64,13 +73,16 @@ class Stub:
         parts = [".param vdd=1.2", "", ".subckt pomra " + pins]
         parts += [pwl("q%d" % bit, "q%d" % bit, logic(self.q[bit])) for bit in range(gen.BITS)]
         parts.append(pwl("ready", "ready", logic(self.ready)))
-        if "sae" not in self.missing:
-            parts.append(pwl("sae", "sae", logic(self.sae)))
+        for node in ("saef", "sael", "lat_en"):
+            if node not in self.missing:
+                parts.append(pwl(node, node, logic(getattr(self, node))))
+        for node, points in self.bias.items():
+            parts.append(pwl(node, node, [(t, "%.6g" % v) for t, v in sorted(points)]))
         parts += ["Xbit%d vss stub_bit%d" % (bit, bit) for bit in range(gen.BITS)]
         parts += ["Xarray vss stub_array"]
         # the bias nodes that the deck's nodesets name; ngspice rejects a nodeset line with an
         # expression whose nodes are all missing
-        parts += ["R%s %s vss 1meg" % (node, node) for node in ("vbo", "vbn", "vbc", "vpre", "vddp")]
+        parts += ["R%s %s vss 1meg" % (node, node) for node in ("vbo", "vbc", "vddp")]
         parts += ["Xbias vss stub_bias", "Xvpre vss stub_vpre", ".ends", ""]
         parts += [".subckt stub_bias vss", "Rpref pref vss 1meg", ".ends", ""]
         parts += [".subckt stub_vpre vss"] + ["R%s %s vss 1meg" % (node, node) for node in ("nr", "vr", "pg")]
@@ -98,9 +110,8 @@ class Stub:
         bench = self.bench
         bench.includes = self.netlist()
         bench.check_reads()
+        bench.check_departures(1)
         bench.check_cells(stop - 0.1)
-        bench.figures += ["access_fast_ns", "access_lowpower_ns",
-                          "bitline_differential_fast_mv", "bitline_differential_lowpower_mv"]
         gen.mode_figures(bench)
         with tempfile.TemporaryDirectory() as folder:
             (Path(folder) / "deck.sp").write_text(bench.deck(stop))
@@ -139,6 +150,12 @@ def two_words():
     return contents
 
 
+# levels of VPRE and the tail lines before the first access
+REST = {"vpre": 0.9, "vbnf": 0.3, "vbnl": 0.2}
+
+# LAT_EN falls this long after the clock, fast and low-power
+LATCH_CLOSE = {False: 2.6, True: 15.0}
+
 FAST_ACCESS = [1.2, 1.5, 1.7, 1.3]
 FAST_DIFFERENTIAL = [0.120, 0.090, 0.150, 0.110]
 LOWPOWER_ACCESS = [11.4, 13.6, 12.2, 10.8]     # past the second cycle, inside the fourth
@@ -149,7 +166,7 @@ def known_reads(stub):
     """A fast read at edge 2 and a low-power read at edge 4; returns the stop time."""
     stub.read(0, 0, 2, FAST_ACCESS, FAST_DIFFERENTIAL)
     stub.read(1, 1, 4, LOWPOWER_ACCESS, LOWPOWER_DIFFERENTIAL, lowpower=True)
-    return stub.clock.rise(8) + 1.0
+    return stub.clock.rise(4 + gen.LOWPOWER_READ_CYCLES) + 1.0
 
 
 @unittest.skipIf(NGSPICE is None, "ngspice not found")
@@ -167,7 +184,30 @@ class MeasurementTest(unittest.TestCase):
         self.assertAlmostEqual(figures["bitline_differential_fast_mv"], 1e3 * min(FAST_DIFFERENTIAL), delta=1)
         self.assertAlmostEqual(figures["bitline_differential_lowpower_mv"], 1e3 * min(LOWPOWER_DIFFERENTIAL),
                                delta=1)
+        self.assertAlmostEqual(figures["resolve_margin_fast_ns"], LATCH_CLOSE[False] - max(FAST_ACCESS),
+                               delta=0.003)
+        self.assertAlmostEqual(figures["resolve_margin_lowpower_ns"],
+                               LATCH_CLOSE[True] - max(LOWPOWER_ACCESS), delta=0.003)
+        for figure in ("vpre_error_mv", "tail_departure_fast_mv", "tail_departure_lowpower_mv"):
+            self.assertAlmostEqual(figures[figure], 0, delta=0.01)
         self.assertTrue(passes(figures))
+
+    def test_departures_either_way(self):
+        # VPRE dips 40 mV in the fast read and rises 25 mV later; the fast tail line rises 12 mV,
+        # the low-power one dips 7 mV
+        excursions = {"vpre": [(-0.040, 2), (0.025, 5)], "vbnf": [(0.012, 2)], "vbnl": [(-0.007, 5)]}
+        stub = Stub(two_words(), q_start=0x5)
+        stop = known_reads(stub)
+        for node, steps in excursions.items():
+            for offset, edge in steps:
+                start = stub.clock.rise(edge) + 1.0
+                stub.bias[node] += [(start, REST[node]), (start + 0.5, REST[node] + offset),
+                                    (start + 1.0, REST[node])]
+        figures, log = stub.measure(stop)
+        self.assert_clean_figures(figures, log)
+        self.assertAlmostEqual(figures["vpre_error_mv"], 40, delta=0.5)
+        self.assertAlmostEqual(figures["tail_departure_fast_mv"], 12, delta=0.5)
+        self.assertAlmostEqual(figures["tail_departure_lowpower_mv"], 7, delta=0.5)
 
     def test_worst_read_in_either_order(self):
         slow, quick = [1.4, 2.1, 1.9, 1.6], [1.1, 1.3, 1.2, 1.0]
@@ -175,14 +215,14 @@ class MeasurementTest(unittest.TestCase):
         slow_lowpower, quick_lowpower = [8.2, 9.4, 7.7, 8.8], [5.5, 6.0, 5.2, 5.8]
         for first, second in ((0, 1), (1, 0)):
             with self.subTest(first_word=first):
-                stub = Stub(two_words(), q_start=0x5, periods=15)
+                stub = Stub(two_words(), q_start=0x5, periods=20)
                 fast = [(slow, narrow), (quick, wide)]
                 lowpower = [(slow_lowpower, narrow), (quick_lowpower, wide)]
                 stub.read(0, 0, 2, *fast[first])
                 stub.read(1, 1, 4, *fast[second])
                 stub.read(0, 0, 6, *lowpower[first], lowpower=True)
-                stub.read(1, 1, 10, *lowpower[second], lowpower=True)
-                figures, log = stub.measure(stub.clock.rise(14) + 1.0)
+                stub.read(1, 1, 11, *lowpower[second], lowpower=True)
+                figures, log = stub.measure(stub.clock.rise(16) + 1.0)
                 self.assert_clean_figures(figures, log)
                 self.assertAlmostEqual(figures["access_fast_ns"], max(slow), delta=0.003)
                 self.assertAlmostEqual(figures["access_lowpower_ns"], max(slow_lowpower), delta=0.003)
@@ -205,7 +245,12 @@ class MeasurementTest(unittest.TestCase):
             for row, column in ((3, 7), (9, 0), (15, 15)):
                 stub.cells[row][column] ^= 1
 
-        for break_stub, count in ((clean, 0), (wrong_q, 2), (ready_low, 1), (wrong_cells, 3)):
+        def other_enable(stub):
+            # the low-power enable pulses inside the fast read
+            stub.sael += [(stub.clock.rise(2) + 1.0, 1), (stub.clock.rise(2) + 1.5, 0)]
+
+        for break_stub, count in ((clean, 0), (wrong_q, 2), (ready_low, 1), (wrong_cells, 3),
+                                  (other_enable, 1)):
             with self.subTest(case=break_stub.__name__):
                 stub = Stub(two_words(), q_start=0x5)
                 stop = known_reads(stub)
@@ -216,13 +261,14 @@ class MeasurementTest(unittest.TestCase):
                 self.assertEqual(passes(figures), count == 0)
 
     def test_read_past_the_end_counts_every_measurement(self):
-        # READY, clock, SAE, four Q samples and eight data line values
-        stub = Stub(two_words(), q_start=0x5, periods=10)
+        # READY, clock, SAE, LAT_EN, four Q samples and eight data line values; the other
+        # enable's maximum is taken over what was simulated
+        stub = Stub(two_words(), q_start=0x5, periods=11)
         stop = known_reads(stub)
-        stub.read(0, 0, 9, FAST_ACCESS, FAST_DIFFERENTIAL)
+        stub.read(0, 0, 10, FAST_ACCESS, FAST_DIFFERENTIAL)
         figures, log = stub.measure(stop)
         self.assertIn("errors", figures, log)
-        self.assertEqual(figures["errors"], 15, log)
+        self.assertEqual(figures["errors"], 16, log)
 
     def test_cells_follow_writes(self):
         contents = two_words()
@@ -239,7 +285,10 @@ class MeasurementTest(unittest.TestCase):
 
     def test_broken_stub_cannot_pass(self):
         def no_sae(stub):
-            stub.missing.add("sae")
+            stub.missing.add("saef")
+
+        def no_latch_enable(stub):
+            stub.missing.add("lat_en")
 
         def no_data_line(stub):
             stub.missing.add("dlb2")
@@ -253,7 +302,7 @@ class MeasurementTest(unittest.TestCase):
             # when sampled but has no crossing to time
             stub.q[2][-1] = (stub.clock.rise(4) - 0.08, stub.q[2][-1][1])
 
-        for garble in (no_sae, no_data_line, q_stuck, q_before_clock):
+        for garble in (no_sae, no_latch_enable, no_data_line, q_stuck, q_before_clock):
             with self.subTest(case=garble.__name__):
                 stub = Stub(two_words(), q_start=0x5)
                 stop = known_reads(stub)
