@@ -46,11 +46,26 @@ Rblb3 vpre blb3 300
 
 * mux, data lines, sense amplifier and latch
 Xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vddp 0 column_mux
-Cwire_dl dl 0 20f
-Cwire_dlb dlb 0 20f
+Cwire_dl dl 0 8f
+Cwire_dlb dlb 0 8f
 Xsense dl dlb sense_out saef sael vbnf vbnl vbc vddp 0 sense_amp
 Xlatch sense_out lat_en q vddp 0 data_latch
 Cq q 0 10f
+
+* saturation probes: lone devices of the pair's, cascode's and tails' sizes, each biased by copies
+* of its device's node voltages, give V_DSsat at the same bias; the drawn cell's devices are
+* renumbered by extraction, so they cannot be read directly
+Eprobe_x probe_x 0 xsense.x 0 1
+Eprobe_y probe_y 0 xsense.y 0 1
+Eprobe_cs probe_cs 0 xsense.cs 0 1
+Eprobe_t probe_t 0 xsense.t 0 1
+Eprobe_df probe_df 0 xsense.df 0 1
+Eprobe_dl probe_dl 0 xsense.dl 0 1
+Xprobe_p probe_x dl probe_cs 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Xprobe_n probe_y dlb probe_cs 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Xprobe_cascode probe_cs vbc probe_t 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xprobe_fast probe_df vbnf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xprobe_low probe_dl vbnl 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 .option method=gear reltol=1e-4
 .csparam vhalf={vddp/2}
@@ -75,13 +90,13 @@ echo "offset_shift_mv = $&shift"
 * saturation margins at the low common mode
 alter Vdiff dc = $&trip_low
 op
-let pair_margin_p = @n.xsense.xm1.nsg13_lv_nmos[vds] - @n.xsense.xm1.nsg13_lv_nmos[vdss]
-let pair_margin_n = @n.xsense.xm2.nsg13_lv_nmos[vds] - @n.xsense.xm2.nsg13_lv_nmos[vdss]
+let pair_margin_p = @n.xprobe_p.nsg13_lv_nmos[vds] - @n.xprobe_p.nsg13_lv_nmos[vdss]
+let pair_margin_n = @n.xprobe_n.nsg13_lv_nmos[vds] - @n.xprobe_n.nsg13_lv_nmos[vdss]
 let pair_margin = 1000*min(pair_margin_p, pair_margin_n)
-let tail_margin_f = @n.xsense.xm6.nsg13_lv_nmos[vds] - @n.xsense.xm6.nsg13_lv_nmos[vdss]
-let tail_margin_l = @n.xsense.xm17.nsg13_lv_nmos[vds] - @n.xsense.xm17.nsg13_lv_nmos[vdss]
+let tail_margin_f = @n.xprobe_fast.nsg13_lv_nmos[vds] - @n.xprobe_fast.nsg13_lv_nmos[vdss]
+let tail_margin_l = @n.xprobe_low.nsg13_lv_nmos[vds] - @n.xprobe_low.nsg13_lv_nmos[vdss]
 let tail_margin = 1000*((1-lowpower)*tail_margin_f + lowpower*tail_margin_l)
-let cascode_margin = 1000*(@n.xsense.xm5.nsg13_lv_nmos[vds] - @n.xsense.xm5.nsg13_lv_nmos[vdss])
+let cascode_margin = 1000*(@n.xprobe_cascode.nsg13_lv_nmos[vds] - @n.xprobe_cascode.nsg13_lv_nmos[vdss])
 echo "pair_vds_margin_low_mv = $&pair_margin"
 echo "tail_vds_margin_low_mv = $&tail_margin"
 echo "cascode_vds_margin_low_mv = $&cascode_margin"

@@ -156,7 +156,11 @@ class Bench:
         self.finals = []
         self.includes = INCLUDES
         self.saves = ["v(clk)", "v(ready)", "i(vdd)"]
-        self.max_step = 1.0     # ns; ngspice also caps the step at the print step, and meas interpolates
+        # ns; ngspice caps its internal step at the print step, and meas interpolates. A step
+        # that grew to 0.3 ns or more while a sense amplifier resolved slowly led into the
+        # latch's regeneration and stopped the run with "timestep too small"; 0.1 to 0.4 ns
+        # went through at the same cost.
+        self.max_step = 0.2
         # Looser than the defaults on currents and voltages, with KLU, which gives the same
         # timepoints as the default solver and a faster operating point. The 1 TOhm shunt on
         # every node adds about 1 pA a node.
@@ -536,7 +540,33 @@ def slow_read():
     return bench.deck(stop)
 
 
-BENCHES = {"pattern": pattern, "energy": energy, "standby": standby, "slow_read": slow_read}
+def read_write():
+    """Two writes and six reads in both modes: the shortest run of the whole macro, for crossings.
+
+    Every read after the first changes every Q bit.
+    """
+    contents = random_contents(seed=5)
+    bench = Bench("Pomra read and write: two words written, then read in both modes",
+                  Clock([PERIOD] * 40), contents)
+    bench.rst_n = [(0.0, 0), (7.5, 1)]
+    edge = 6
+    steps_ = [("w", False, 3, 3, 0x5), ("w", False, 4, 0, 0xA), ("r", False, 3, 3, 0),
+              ("r", False, 4, 0, 0), ("r", False, 3, 3, 0), ("r", True, 4, 0, 0),
+              ("r", True, 3, 3, 0), ("r", False, 4, 0, 0)]
+    for kind, lowpower, row, column, data in steps_:
+        op = bench.request(kind, row, column, data, lowpower, edge)
+        edge += op.cycles
+    stop = bench.clock.rise(edge) + 1.0
+    first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
+    bench.check_reads(skip_access={first_read})
+    bench.check_departures(bench.ops[0].edge)
+    bench.check_cells(stop - 0.1)
+    mode_figures(bench)
+    return bench.deck(stop)
+
+
+BENCHES = {"pattern": pattern, "energy": energy, "standby": standby, "slow_read": slow_read,
+           "read_write": read_write}
 
 
 def main():

@@ -74,3 +74,14 @@ C {lab_pin.sym} 780 0 0 0 {name=l45 lab=DL}
 C {lab_pin.sym} 820 -30 0 1 {name=l46 lab=PUB}
 C {lab_pin.sym} 820 30 0 1 {name=l47 lab=DLB}
 C {lab_pin.sym} 820 0 0 1 {name=l48 lab=VDDP}
+T {pre-restore from VDDP up to about VPRE - Vt after a write, so the regulator restores only the rest; off in reads, where DL stays near VPRE} 500 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M13 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 440 0 0 {name=l49 lab=VPRE}
+C {lab_pin.sym} 520 410 0 1 {name=l50 lab=VDDP}
+C {lab_pin.sym} 520 470 0 1 {name=l51 lab=DL}
+C {lab_pin.sym} 520 440 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=M14 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 440 0 0 {name=l53 lab=VPRE}
+C {lab_pin.sym} 820 410 0 1 {name=l54 lab=VDDP}
+C {lab_pin.sym} 820 470 0 1 {name=l55 lab=DLB}
+C {lab_pin.sym} 820 440 0 1 {name=l56 lab=VSS}

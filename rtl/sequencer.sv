@@ -35,7 +35,7 @@ module sequencer (
 
     always_ff @(posedge reset_clock or negedge RST_N)
         if (!RST_N) reset_sync <= '0;
-        else reset_sync <= {reset_sync[0], 1'b1};
+        else reset_sync <= {reset_sync[0], RST_N};
 
     // request and phase state
     logic [3:0] row;
@@ -103,12 +103,14 @@ module sequencer (
     (* keep *) sg13g2_and2_1 decode_tap (.X(sense_start), .A(decode_delayed), .B(reading));
 
     // The replica amplifier's output rises once it has resolved and falls again when its enable
-    // does, so it sets a latch that holds until the read's chain clears.
+    // does, so it sets a latch that holds until the read's chain clears. Neither this latch nor
+    // the reset synchroniser takes a constant 1, because the kit's tie cell has a floating
+    // diode node that stalled ngspice whenever a latch opened onto it.
     // The replica's wider input device makes it resolve later than an amplifier with 100 mV,
     // which is the margin, so no delay cell follows it.
     logic latch_closed, sense_closed, sense_on;
 
-    (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(1'b1), .GATE(RESOLVED),
+    (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(reading), .GATE(RESOLVED),
                                              .RESET_B(reading));
     assign resolved = latch_closed;
 

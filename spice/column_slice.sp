@@ -11,8 +11,10 @@ Xpre3 BL3 BLB3 PRE_B VPRE VDDP precharge
 * column select
 Xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 DL DLB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDDP VSS
 + column_mux
-Cwire_dl DL VSS 20f
-Cwire_dlb DLB VSS 20f
+* route from the drawn mux to the write driver and sense amplifier; the wiring inside the mux
+* and the amplifier comes with their extracted netlists
+Cwire_dl DL VSS 8f
+Cwire_dlb DLB VSS 8f
 
 * write, sense and hold
 Xwrite DL DLB D WDE VPRE VDDP VSS write_driver

@@ -48,3 +48,17 @@ Every stop came about 0.3 ns after a falling clock edge in fast mode and 0.65 ns
 At ss 0 C the 400 um header is about 60 Ohm, so VDDP sits behind 0.3 ns of header and decap and dips at each sense edge. The header is now 800 um, which halves the average drop to about 4 mV at ss and costs about 1.7 nA more leakage at ff 70 C, and sleep_ctrl's gate inverter is twice as wide for the doubled gate charge (the ramp itself was not measured again; the wake runs at tt, ff, fs and sf read back with 0 errors). Why a softer VDDP stops ngspice rather than only slowing it was not found.
 
 The CI run of commit 45ad466, with the 800 um header, showed that the stops are not gone: the sf pattern run stopped at 1,088 ns and the ss standby run at 1.53 us, both at sense edges, and the ff pattern run did not finish in 60 minutes, where the earlier design's had taken 21. Trial runs of the ss standby deck at reltol 3e-4 and at maxord=1 ran to their ends with 0 retention errors. These runs stand in signoff/pending, and the tighter tolerance at every corner is the next thing to try.
+
+## Steps that grew into a regeneration
+With the self-timed read, the short whole-macro run stopped with "timestep too small" at several places and corners (58.4 ns and 89.7 ns at tt, 90.9 ns at ss, 77.2 ns at ff). Each time the last accepted steps had grown to 0.17 to 0.33 ns while a sense amplifier or the replica resolved slowly, and the stop came as that node reached the threshold of the gate after it. The named node (sleep_ctrl's awake) was again only the first in ngspice's order. Runs of the tt deck that stopped at 89.7 ns, with one setting changed each:
+
+| change | result | transient CPU |
+|---|---|---|
+| none (print step and so maximum step 1 ns) | stopped at 89.7 ns | stopped |
+| maximum step 0.4 ns | ran through, 0 errors | 160 s |
+| maximum step 0.2 ns | ran through, 0 errors | 164 s |
+| maximum step 0.1 ns | ran through, 0 errors | 182 s |
+| reltol 3e-4 | stopped at 89.6 ns | 2.2 times longer |
+| header replaced by an sg13_lv PMOS, or split into eight devices | each stopped at 89.6 to 89.7 ns | |
+
+An earlier form of the deck had also gone through with gmin at 1e-10, without rshunt, or with the header as a resistor, and stopped with the same settings once the circuit changed, so those single results said little. The whole-macro benches now set a maximum step of 0.2 ns, at almost no cost, because the step was already that short wherever anything moved.
