@@ -28,7 +28,10 @@ Xbias vbnf vbnl vbc vbo vddp 0 sa_bias
 Xvpre vbo vpre vddp 0 vpre_gen
 
 * bitline differential around VPRE plus a common-mode step
-Vdiff diff 0 0
+* The trip is found by one operating point: a limited high-gain inverting copy of the output
+* sets the differential, so the loop settles where the output sits at half VDDP.
+Vref ref 0 {vddp/2}
+Bdiff diff 0 V = -0.05*tanh(500*(v(sense_out)-v(ref)))
 Vshift shift 0 0
 Ecm cm shift vpre 0 1
 Ebl bl_source cm diff 0 0.5
@@ -73,15 +76,16 @@ Xprobe_low probe_dl vbnl 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 .control
 set num_threads=1
-save v(sense_out) v(vpre)
-dc Vdiff -40m 40m 0.25m
-meas dc trip when v(sense_out)=vhalf
-let offset = trip*1000
-echo "offset_mv = $&offset"
-
-* operating point at the trip
-alter Vdiff dc = $&trip
 op
+let miss = abs(v(sense_out) - vhalf)
+if miss gt 0.01
+  echo "error: the trip loop settled with OUT $&miss V from half VDDP"
+else
+  let offset = v(diff)*1000
+  echo "offset_mv = $&offset"
+end
+
+* saturation margins at the trip
 let pair_margin_p = @n.xprobe_p.nsg13_lv_nmos[vds] - @n.xprobe_p.nsg13_lv_nmos[vdss]
 let pair_margin_n = @n.xprobe_n.nsg13_lv_nmos[vds] - @n.xprobe_n.nsg13_lv_nmos[vdss]
 let pair_margin = 1000*min(pair_margin_p, pair_margin_n)

@@ -128,7 +128,7 @@ vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M10", "PG", "OA", "VDDP", "VDDP", "2u", "1u", 1, ""),
     n("M11", "OT", "VBO", "VSS", "VSS", "1u", "1u", 1, "OTA tail, 0.5 uA, low gm for phase margin"),
     p("M12", "VPRE", "PG", "VDDP", "VDDP", "10u", "0.13u", 2, "pass device, sources only"),
-    n("M13", "VPRE", "VBO", "VSS", "VSS", "8u", "1u", 1, "bleed, about 5 uA: the pass device idles nearer a burst's current, so PG moves less when one starts"),
+    n("M13", "VPRE", "VBO", "VSS", "VSS", "4u", "1u", 1, "bleed, about 5 uA; the pass device only sources"),
     c("C1", "PG", "VPRE", "26u", "26u", "Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us"),
     c("C2", "VPRE", "VSS", "82u", "82u", "VPRE decap, about 10 pF: a write restores some 200 fC through the precharge at once"),
 ])

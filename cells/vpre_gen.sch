@@ -76,12 +76,12 @@ C {lab_pin.sym} 1820 330 0 1 {name=l46 lab=VDDP}
 C {lab_pin.sym} 1820 390 0 1 {name=l47 lab=VPRE}
 C {lab_pin.sym} 1820 360 0 1 {name=l48 lab=VDDP}
 T {pass device, sources only} 1840 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M13 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 620 0 0 {name=l49 lab=VBO}
 C {lab_pin.sym} 220 590 0 1 {name=l50 lab=VPRE}
 C {lab_pin.sym} 220 650 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 620 0 1 {name=l52 lab=VSS}
-T {bleed, about 5 uA: the pass device idles nearer a burst's current, so PG moves less when one starts} 240 670 0 0 0.2 0.2 {}
+T {bleed, about 5 uA; the pass device only sources} 240 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 620 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 590 0 1 {name=l53 lab=PG}
 C {lab_pin.sym} 520 650 0 1 {name=l54 lab=VPRE}

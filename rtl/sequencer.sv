@@ -84,15 +84,18 @@ module sequencer (
     // wordline pulse
     // WL_EN follows the access state by one delay cell, after PRE_B has turned precharge off.
     // A tap of the chain cuts it again, early in a read and later in a write. Every tap is
-    // ANDed with the start, so the whole chain clears within a gate delay when the access ends.
-    logic started, reading, pulse_delayed, pulse_end, write_delayed, write_end, wordline_cut;
+    // ANDed with the start, so the whole chain clears within a gate delay when the access ends,
+    // and the write branch only switches in a write.
+    logic started, reading, pulse_delayed, pulse_end, write_started, write_delayed, write_end;
+    logic wordline_cut;
     logic decode_delayed, sense_start;
 
     (* keep *) sg13g2_dlygate4sd1_1 start_delay (.X(started), .A(active));
     (* keep *) sg13g2_nor2b_1 read_gate (.Y(reading), .A(write), .B_N(started));
     (* keep *) sg13g2_dlygate4sd1_1 pulse_delay (.X(pulse_delayed), .A(started));
     (* keep *) sg13g2_and2_1 pulse_tap (.X(pulse_end), .A(pulse_delayed), .B(started));
-    (* keep *) sg13g2_dlygate4sd3_1 write_delay (.X(write_delayed), .A(pulse_end));
+    (* keep *) sg13g2_and2_1 write_branch (.X(write_started), .A(pulse_end), .B(write));
+    (* keep *) sg13g2_dlygate4sd3_1 write_delay (.X(write_delayed), .A(write_started));
     (* keep *) sg13g2_and2_1 write_tap (.X(write_end), .A(write_delayed), .B(started));
     (* keep *) sg13g2_mux2_1 wordline_select (.X(wordline_cut), .A0(pulse_end), .A1(write_end),
                                               .S(write));

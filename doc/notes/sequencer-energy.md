@@ -1,6 +1,6 @@
 # Sequencer read energy
 
-The sequencer bench (bench/sequencer.sp) integrates the VDDP current over the second of two back-to-back fast reads, from the falling edge at 40 ns, where the request latches open for it, to the falling edge at 50 ns. That window holds one address change and one whole access. The synthesised netlist now has 37 cells and 506 transistors and draws the following.
+The sequencer bench (bench/sequencer.sp, removed when the read became self-timed, since its stimulus no longer fits the ports) integrated the VDDP current over the second of two back-to-back fast reads, from the falling edge at 40 ns, where the request latches open for it, to the falling edge at 50 ns. That window holds one address change and one whole access. The synthesised netlist now has 37 cells and 506 transistors and draws the following.
 
 | corner | energy per read | of which output lines | clock to WL_EN | clock to SAE | LAT_EN to WL_EN fall | PRE_B rise, 10 to 90 % |
 |---|---|---|---|---|---|---|
