@@ -90,9 +90,9 @@ unit:
 test: all unit
 	for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
-# the main job: the pattern bench at the typical corner
+# the main job: both halves of the pattern at the typical corner
 pattern: all
-	signoff sim signoff/pomra.toml pattern --corner tt
+	signoff sim signoff/pomra.toml pattern pattern_inverse --corner tt
 
 clean:
 	rm -rf build

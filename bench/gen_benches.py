@@ -283,6 +283,20 @@ class Bench:
             self.figures.append(figure)
         self.checks.append("\n".join(lines))
 
+    def check_swing(self, column, start_ns, end_ns, figure="unselected_swing_mv"):
+        """Largest fall of either bitline of an array column below VPRE at `start_ns`, up to `end_ns`."""
+        self.saves += ["v(xdut.vpre)", "v(xdut.bl%d)" % column, "v(xdut.blb%d)" % column]
+        lines = ["* bitline swing of array column %d" % column, "let swing_vpre = -1",
+                 "meas tran swing_vpre find v(xdut.vpre) at=%.7gn" % start_ns,
+                 "let errors = errors + (swing_vpre lt 0)"]
+        for line in ("bl", "blb"):
+            lines += ["let swing_%s = 10" % line,
+                      "meas tran swing_%s min v(xdut.%s%d) from=%.7gn to=%.7gn" % (line, line, column, start_ns, end_ns),
+                      "let errors = errors + (swing_%s eq 10)" % line]
+        lines.append("let %s = 1000 * (swing_vpre - min(swing_bl, swing_blb))" % figure)
+        self.checks.append("\n".join(lines))
+        self.figures.append(figure)
+
     def check_cells(self, at_ns, counter="errors"):
         """Every cell's stored node against what it must hold."""
         self.saves += ["v(%s.q)" % cell_name(r, c) for r in range(ROWS) for c in range(COLUMNS)]
@@ -444,6 +458,9 @@ def energy():
         windows.append((figure, start, bench.clock.rise(edge), reads - 2))
     # levels only: the first read starts from the latches' state after reset
     bench.check_reads(skip_access=set(range(len(bench.ops))))
+    # array column 9 is in mux column 2, which neither measured word selects
+    _, start, end, _ = windows[0]
+    bench.check_swing(9, start, end)
     bench.extra_netlist += [
         "* twin sequencer on its own supply, loaded like the macro's lines, for its share",
         "Vseq vseq 0 {vdd}",

@@ -29,6 +29,13 @@ Xsense2 vpre vpre out2 saef sael vbnf vbnl vbc vddp 0 sense_amp
 Xsense3 vpre vpre out3 saef sael vbnf vbnl vbc vddp 0 sense_amp
 Xreplica vpre vpre resolved saef sael vbnf vbnl vbc vddp 0 sense_replica
 
+* tail current probes: lone devices of the tails' size on the bias lines, their drains on copies
+* of the first amplifier's tail drains; the drawn cell's own devices are renumbered by extraction
+Eprobe_df probe_df 0 xsense0.df 0 1
+Eprobe_dl probe_dl 0 xsense0.dl 0 1
+Xprobe_fast probe_df vbnf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xprobe_low probe_dl vbnl 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+
 .option method=gear reltol=1e-3 klu
 .csparam ramp={ramp_ns*1e-9}
 .csparam tstop={tstop}
@@ -37,10 +44,10 @@ Xreplica vpre vpre resolved saef sael vbnf vbnl vbc vddp 0 sense_replica
 
 .control
 set num_threads=1
-save v(vddp) v(vpre) @n.xsense0.xm6.nsg13_lv_nmos[ids] @n.xsense0.xm17.nsg13_lv_nmos[ids]
+save v(vddp) v(vpre) @n.xprobe_fast.nsg13_lv_nmos[ids] @n.xprobe_low.nsg13_lv_nmos[ids]
 + @n.xvpre.xm6.nsg13_lv_pmos[vds]
 tran 1n $&tstop
-let tail = 1e6*((1-lowpower)*@n.xsense0.xm6.nsg13_lv_nmos[ids] + lowpower*@n.xsense0.xm17.nsg13_lv_nmos[ids])
+let tail = 1e6*((1-lowpower)*@n.xprobe_fast.nsg13_lv_nmos[ids] + lowpower*@n.xprobe_low.nsg13_lv_nmos[ids])
 let last = length(time) - 1
 let tail_final = tail[last]
 let vpre_final = v(vpre)[last]

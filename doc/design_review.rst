@@ -119,3 +119,85 @@ The first circuits changed the plan in the places below. None of these changes h
 - The precharge devices are 0.8 um and the equalizer 0.4 um, because the higher VPRE gives them more gate drive and PRE_B was one of the larger energy items.
 - The header is 800 um, twice the plan's width, with its gate inverter twice as wide. Behind the 400 um header VDDP dipped at each sense edge, and the whole-macro runs at ss and sf stopped there (note on testbench failures).
 - The cell leakage measured at ff did not call for the array footer, so the array runs from VSS and the footer was not built.
+
+Review of the first circuit and of the self-timed read
+------------------------------------------------------
+
+The first circuit was reviewed once more from its netlists and measured figures (C1 to C6), and the self-timed read that answered C1 was reviewed in turn (S1 to S5). Both reviews worked by hand calculation. Figures below come from the CI run of commit «COMMIT» (``.ci/run`` on a clean clone, every corner of the lock) unless a note is named, from the schematic except the drawn sense amplifier and column mux, which are simulated extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 22 10 25 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - C1
+     - Read energy and access grow with the clock period
+     - tt, fast: SAE and LAT_EN high from the falling edge to the next rising edge, the held wordline discharges every bitline, about 30 fJ per ns of period
+     - the main figure and access fail at the clocks a battery microcontroller uses
+     - self-timed read: the wordline is a pulse cut by a delay tap, SAE follows one gate later, and the data latches close when a replica amplifier has resolved (note on the self-timed read)
+     - energy bench at tt: «E200» pJ at 200 MHz and «E20» pJ at 20 MHz (fast); slow_read at ff: clock to valid data «SLOWACC» ns in a 32 kHz cycle
+   * - C2
+     - A low-power read costs more than a fast one
+     - tt, 200 MHz: two more cycles of clock and idle current against a small saving in tail current
+     - the low-power mode saves nothing
+     - the read ends at the first edge after its latch has closed
+     - energy bench at tt: low-power «ELP200» pJ at 200 MHz and «ELP20» pJ at 20 MHz, against «E200» and «E20» pJ fast. A low-power read still costs more, because its tails and the replica stay on for several nanoseconds and it holds for four cycles; it is printed, not bound
+   * - C3
+     - LP is not latched
+     - an LP change 0.15 ns after a capturing edge turned a fast read into a slow one and moved the tail line in mid-read
+     - wrong access length and lost requests
+     - LP in a request latch like A and WE; the enables SAEF and SAEL are decoded from the latched mode
+     - pattern bench: LP rises 0.15 ns after the edge that accepts the last fast read of the first half, and every read checks that the other mode's enable stays low; «C3RESULT»
+   * - C4
+     - VPRE moves by about 0.1 V per read and at the start of a burst
+     - every read discharged 0.5 pF of lines; the pass device needs more gate drive at a burst, slewed slowly
+     - the pair and tail leave their window
+     - smaller swings from the self-timed read; VPRE decap 10 pF instead of 5 pF; a pre-restore NMOS from VDDP on each data line lifts a written line to about VPRE - Vt, so the regulator restores only the rest
+     - pattern bench prints vpre_error_mv at every corner: «VPRE». Not met: each write still draws about 350 fC and each read about 170 fC from VPRE at tt, and the regulator's OTA slews its gate too slowly for a burst (note on VPRE in bursts); listed in signoff/pending
+   * - C5
+     - The start-up row cannot fail on a bias that never starts
+     - injector removed: every node frozen after the ramp, both criteria met at once
+     - start-up not shown
+     - the startup bench bounds the final tail current (5 to 20 uA fast, 0.5 to 2 uA low power) and VPRE (above 0.55 V and at least 100 mV below VDDP), in both modes
+     - startup bench at every corner, both modes, both ramps: «STARTUP»
+   * - C6
+     - The tail line jumps at every sense
+     - tt: VBN up 96 mV within 2 ns of SAE rising, down 143 mV after it falls
+     - the tails sense at about twice their design current
+     - one tail per mode on its own static line, with its enable switch at the tail's drain; the SAE-to-VBN capacitor removed (note on the tail switch kick)
+     - pattern bench prints each line's largest departure at every corner: «TAIL»
+   * - S1
+     - A resolve delay sized at ss closes the latch too early at tt and fs
+     - tt, fast read of a 1: 1.24 ns to resolve against a chain of 1.05 ns
+     - every fast read of a 1 fails at tt and fs
+     - the latch is closed by a replica amplifier on the same enables and bias lines, whose input device is twice as wide on one side, so it resolves later than a real amplifier with 60 mV in either mode; no delay chain sets the resolve time
+     - pattern bench prints the resolve margin, the time from the last Q bit settling to LAT_EN falling, at every corner: «MARGIN»
+   * - S2
+     - An LP-to-fast change starves the tails for the next fast read
+     - tt: the shared line 27 mV low with a 50 ns time constant
+     - function rows fail at the mode change
+     - a tail per mode on its own static line, selected at its switch; the output sinks likewise
+     - pattern bench: the mode changes in both halves at every corner read back with the counts under C3
+   * - S3
+     - Starting the pattern in sleep costs more CPU time than it saves
+     - the standby deck's sleep and wake cost about 17 CPU minutes a corner with the clock running
+     - CI over two cores' 120 minutes
+     - the pattern starts awake from nodesets; the wake runs in its own bench with the clock held low until just before RST_N rises, and reads four words
+     - CPU minutes of each bench in the README, from the same CI run
+   * - S4
+     - A wordline that falls only at SAE still swings the unselected bitlines
+     - tt: about 70% of the old charge on twelve unselected bitlines
+     - energy and VPRE ripple barely improve
+     - WL_EN falls at a tap of the chain, and SAE rises a buffer and three gates later
+     - bitline differential at SAE: «BLD» (pattern bench); energy under C1
+   * - S5
+     - Read energy still grows with the period
+     - about 6 uA of idle current costs 14 fJ per ns
+     - the main figure fails at slow clocks
+     - reads end at the first edge after the latch closes; the bias and regulator idle near «IDLE» uA
+     - energy bench at 20 MHz, the project's stretch row read_energy_fast_20mhz: «E20» pJ against 2 pJ, printed only

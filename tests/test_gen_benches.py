@@ -39,6 +39,7 @@ class Stub:
         self.sael = [(0.0, 0)]
         self.lat_en = [(0.0, 0)]
         self.bias = {node: [(0.0, level)] for node, level in REST.items()}
+        self.bitlines = {}
         self.lines = {(kind, bit): [(0.0, VPRE)] for kind in ("dl", "dlb") for bit in range(gen.BITS)}
         self.missing = set()
 
@@ -77,6 +78,8 @@ class Stub:
             if node not in self.missing:
                 parts.append(pwl(node, node, logic(getattr(self, node))))
         for node, points in self.bias.items():
+            parts.append(pwl(node, node, [(t, "%.6g" % v) for t, v in sorted(points)]))
+        for node, points in self.bitlines.items():
             parts.append(pwl(node, node, [(t, "%.6g" % v) for t, v in sorted(points)]))
         parts += ["Xbit%d vss stub_bit%d" % (bit, bit) for bit in range(gen.BITS)]
         parts += ["Xarray vss stub_array"]
@@ -208,6 +211,30 @@ class MeasurementTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vpre_error_mv"], 40, delta=0.5)
         self.assertAlmostEqual(figures["tail_departure_fast_mv"], 12, delta=0.5)
         self.assertAlmostEqual(figures["tail_departure_lowpower_mv"], 7, delta=0.5)
+
+    def test_unselected_swing_either_line(self):
+        # BL9 dips 120 mV and BLB9 80 mV inside the window, then the other way round; a dip of
+        # 300 mV after the window must not count
+        for bl_dip, blb_dip in ((0.120, 0.080), (0.080, 0.120)):
+            with self.subTest(bl=bl_dip):
+                stub = Stub(two_words(), q_start=0x5)
+                stop = known_reads(stub)
+                for node, dip, at in (("bl9", bl_dip, 12.0), ("blb9", blb_dip, 22.0)):
+                    stub.bitlines[node] = [(0.0, REST["vpre"]), (at, REST["vpre"]), (at + 0.5, REST["vpre"] - dip),
+                                           (at + 1.0, REST["vpre"]), (40.0, REST["vpre"]),
+                                           (40.5, REST["vpre"] - 0.3), (41.0, REST["vpre"])]
+                stub.bench.check_swing(9, 10.0, 30.0)
+                figures, log = stub.measure(stop)
+                self.assert_clean_figures(figures, log)
+                self.assertAlmostEqual(figures["unselected_swing_mv"], 120, delta=0.5)
+
+    def test_unselected_swing_missing_line(self):
+        stub = Stub(two_words(), q_start=0x5)
+        stop = known_reads(stub)
+        stub.bitlines["bl9"] = [(0.0, REST["vpre"])]
+        stub.bench.check_swing(9, 10.0, 30.0)
+        figures, log = stub.measure(stop)
+        self.assertEqual(figures["errors"], 1, log)
 
     def test_worst_read_in_either_order(self):
         slow, quick = [1.4, 2.1, 1.9, 1.6], [1.1, 1.3, 1.2, 1.0]
