@@ -19,10 +19,10 @@ SENTINEL = 1            # preset of every measured time; a failed measurement ke
 RESET_LATENCY = 3
 
 # A low-power read ends at the first rising edge after the replica amplifier has resolved. In a
-# burst that is about 7 ns after the capturing edge at ss; after a long idle the tail must first
-# pull down the floating cascode and pair sources, and it takes up to about 15 ns at ss. Four
-# cycles at 200 MHz cover every read in the whole-macro benches.
-LOWPOWER_READ_CYCLES = 4
+# burst that is about 7 ns after the capturing edge at ss. After a long idle, such as a burst of
+# writes, the 1 uA tail must first pull down the floating cascode and pair sources, and the
+# latch closed 14.8 ns after the edge at ss, too close to the fourth edge for the access flop.
+LOWPOWER_READ_CYCLES = 5
 
 INCLUDES = """\
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
