@@ -380,6 +380,17 @@ def mode_figures(bench):
                       "resolve_margin_lowpower_ns"]
 
 
+def read_back(bench, edge):
+    """Every read timed but the first, VPRE and the tail lines, and every cell after the last edge."""
+    stop = bench.clock.rise(edge) + 1.0
+    first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
+    bench.check_reads(skip_access={first_read})
+    bench.check_departures(bench.ops[0].edge)
+    bench.check_cells(stop - 0.1)
+    mode_figures(bench)
+    return bench.deck(stop)
+
+
 PATTERN_GROUPS = [("w", False, False, range(16)), ("r", False, False, range(16)),
                   ("r", True, False, range(16)), ("w", True, True, range(16)),
                   ("r", True, True, [*range(1, 16), 0]), ("r", False, True, [*range(1, 16), 0])]
@@ -411,13 +422,7 @@ def pattern(second=False):
             late = not second and group == 1 and position == len(order) - 1
             op = bench.request(kind, row, column, checkerboard(row, inverse), lowpower, edge, late)
             edge += op.cycles
-    stop = bench.clock.rise(edge) + 1.0
-    first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
-    bench.check_reads(skip_access={first_read})
-    bench.check_departures(bench.ops[0].edge)
-    bench.check_cells(stop - 0.1)
-    mode_figures(bench)
-    return bench.deck(stop)
+    return read_back(bench, edge)
 
 
 def energy():
@@ -583,13 +588,7 @@ def read_write():
     for kind, lowpower, row, column, data in steps_:
         op = bench.request(kind, row, column, data, lowpower, edge)
         edge += op.cycles
-    stop = bench.clock.rise(edge) + 1.0
-    first_read = next(i for i, op in enumerate(bench.ops) if op.kind == "r")
-    bench.check_reads(skip_access={first_read})
-    bench.check_departures(bench.ops[0].edge)
-    bench.check_cells(stop - 0.1)
-    mode_figures(bench)
-    return bench.deck(stop)
+    return read_back(bench, edge)
 
 
 BENCHES = {"pattern": pattern, "pattern_inverse": lambda: pattern(second=True), "energy": energy,

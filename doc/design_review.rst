@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 13 to 15). The table keeps each finding with the case that showed it, its severity, the fix, and the test or run that covers it, with what that run gave. Every figure comes from the schematic (leaf cells with estimated wire loads), none from an extracted layout, and names the run that made it. "signoff sim" runs are single benches at one corner; "CI" is the whole `signoff run` of .ci/run.
+The plan was reviewed once before any design work, by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (rows 13 to 15). The table keeps each finding with the case that showed it, its severity, the fix, and the test or run that covers it, with what that run gave. Each figure names the run that made it. Figures of the CI run of commit 45ad466 come from the schematic alone; those of later runs come from the schematic with the drawn sense amplifier and column mux extracted. "signoff sim" runs are single benches at one corner; "CI" is the whole `signoff run` of .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - Gating SAE through the tails' gate bias starves them
      - any corner, fast mode, one read every 10 ns: about 60 fC a read into four tail gates, 6 uA on average against 2 uA of bias, so the line sags and every bit fails
      - blocks the function and access rows
-     - tail and cascode gates on static, decoupled lines (VBN, VBC); an SAE-driven NMOS at each tail's source. A MOS capacitor from SAE to VBN in each amplifier returns the charge that the tail's overlap takes from VBN when SAE rises, which had slowed sensing
-     - pattern bench at tt (function_typical): 0 errors in the CI run of commit 45ad466, both modes, every one of the 256 cells checked at the end; access_fast 3.92 ns, access_lowpower 5.67 ns
+     - tail and cascode gates on static, decoupled lines; since the self-timed read, one tail per mode on its own line (VBNF, VBNL), each switched at its drain by its mode's enable (SAEF, SAEL). The MOS capacitor from SAE to VBN of the first circuit is gone (row C6)
+     - pattern bench, both halves, at tt (function_typical) and every corner: «FUNC»
    * - 2
      - CI CPU time three to five times the plan's figure
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
@@ -66,7 +66,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - a mirror at minimum length but the plan's width still gives 5.3 mV; one missing tie stays within LU.b of another
      - blocks the faults check
      - the mirror fault uses the device generator's default 0.15 x 0.13 um; the layout fault removes every tie
-     - not built yet: the faults come with the drawn blocks and the logic bench, and stand in signoff/pending
+     - the mirror fault (tests/faults/mirror_default_size.patch, schematic and drawn cell) on both offset rows, and the layout fault (every substrate tie of the drawn amplifier left out) on the kit's DRC and the project's LU.b row: «FAULTS». The logic fault waits for the logic bench (signoff/pending)
    * - 10
      - The VPRE regulator was tested where it cannot fail, and it cannot sink
      - ss 0 C: the pass device carries only leakage at its DC point while a precharge draws about 70 uA for 5 ns
@@ -95,27 +95,27 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - At a slow clock the floating bitlines leak while the latch is open
      - 32 kHz, ff 1.32 V 70 C, a read whose 15 column neighbours hold the opposite value: the high bitline leaks away within about 10 us and Q can flip before LAT_EN falls
      - wrong read data at a legal clock
-     - the wordline stays high until LAT_EN has fallen, so the read cell holds its bitlines
-     - slow_read bench at ff (project row slow_clock_read): 0 errors in the CI run of commit 45ad466
+     - first, the wordline stayed high until LAT_EN fell. Since the self-timed read the wordline is a short pulse and the latch closes a few nanoseconds after the edge at any clock, so the bitlines float only for that time
+     - slow_read bench at ff (project rows slow_clock_read and slow_clock_access): «SLOW»
    * - 15
      - The 1 us wake time is not guaranteed
      - ss 1.08 V 0 C: 300 ns for VDDP to rise and up to 900 ns for the bias to settle, so the first reads after RST_N can use an unsettled tail and VPRE
      - wrong reads after wake
-     - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads 16 words from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners)
-     - standby bench at every corner, retention errors: in the CI run of commit 45ad466, 0 at tt, ff and fs; the ss run stopped in ngspice at 1.53 us, in the reads after wake, and 0 at sf; listed under wake_retention_corners
+     - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads four words (one in each mux column) from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners); the clock is held low through sleep and wake
+     - standby bench at every corner: «WAKE»
 
 Changes after the review
 ------------------------
 
-The first circuits changed the plan in the places below. None of these changes has had the independent review that the plan had, so that review stands in signoff/pending.
+The first circuits changed the plan in the places below. The changes of the self-timed read have not had an independent review of their own, so that review stands in signoff/pending.
 
 - The sense amplifier's output stage is no longer an inverter whose trip sits at or above the low-power balanced output. It is a PMOS copy of the mirror diode at half its size, loaded by a cascoded sink at a quarter of the tail's size on the same VBN and VBC lines. The stage therefore trips at the balanced output of the mode in use, and the fast-mode systematic offset of 8 to 15 mV, which moved by 1.55 mV at sf for the 100 mV drop, is gone. The sink draws current only while SAE is high and X is low.
 - The output of that stage returns to zero between reads. A local SAE inverter drives an NMOS that clears OUT while SAE is low, and a PMOS in series with the output PMOS's drain disconnects it over the same time. Without this the low-power reads of 0 relied on the sink's 0.25 uA and came too late (note on low-power reads of 0). A read of 1 after a read of 1 now takes Q low at the start of the read until the amplifier resolves.
 - The isolbox of vpre_gen's replica NMOS is left out of the schematic. Its kit model stopped ngspice's transient with the n-well on VDDP, on NR and on VDD in turn. The replica NMOS keeps its body on its source.
-- Each sense amplifier carries a MOS capacitor from SAE to VBN, its gate on SAE and its source and drain on VBN. When SAE rises, the tail device's overlap capacitance pulls VBN down by about 60 mV, and the 0.5 uA bias diode takes over 2 ns to restore it; the capacitor returns about that charge.
+- The first circuit carried a MOS capacitor from SAE to VBN in each amplifier. The review of that circuit (C6) showed that it overshot, and it was removed when each mode got its own tail and line (note on the tail switch kick).
 - The pair is 4/0.5 um (two fingers) and the mirror 4/0.25 um (two fingers). The wider mirror lowers V_SG3 by about 100 mV, which recentres the window, and VPRE rose with it (0.92 V at tt, 0.81 V at ss).
-- The sequencer captures its request in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. WL_EN rises one delay cell after the access starts and falls one delay cell after LAT_EN, WDE follows WL_EN through a gate, and PRE_B falls after WL_EN. LP is not registered: the sense bias follows the LP pin, which the port table allows to change only while READY is high.
-- The wordline stays high until LAT_EN has fallen (row 14), so the bitlines swing fully in every read. The read energy still meets its limit, by 1%.
+- The sequencer captures its request, LP included, in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. Since the self-timed read, WL_EN is a pulse from taps of a delay chain, sense enable follows its cut, and a replica amplifier closes the data latches (rows C1 and S1). The sequencer uses no tie cell, because the kit's tie cell stalled ngspice when a latch opened onto it.
+- In the first circuit the wordline stayed high until LAT_EN fell (row 14), so the bitlines swung fully in every read. The self-timed read ends that (row C1).
 - The precharge devices are 0.8 um and the equalizer 0.4 um, because the higher VPRE gives them more gate drive and PRE_B was one of the larger energy items.
 - The header is 800 um, twice the plan's width, with its gate inverter twice as wide. Behind the 400 um header VDDP dipped at each sense edge, and the whole-macro runs at ss and sf stopped there (note on testbench failures).
 - The cell leakage measured at ff did not call for the array footer, so the array runs from VSS and the footer was not built.
