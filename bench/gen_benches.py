@@ -18,6 +18,8 @@ SENTINEL = 1            # preset of every measured time; a failed measurement ke
 # rising edges from RST_N rising to the edge that accepts the first request
 RESET_LATENCY = 3
 
+FINE_STEP = 0.1          # ns, the step that carried every whole-macro read through
+
 # A low-power read ends at the first rising edge after the replica amplifier has resolved. In a
 # burst that is about 7 ns after the capturing edge at ss. After a long idle, such as a burst of
 # writes, the 1 uA tail must first pull down the floating cascode and pair sources, and the
@@ -167,6 +169,7 @@ class Bench:
         # timepoints as the default solver and a faster operating point. The 1 TOhm shunt on
         # every node adds about 1 pA a node.
         self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12 klu"
+        self.fine = []          # windows (start, end) in ns held to FINE_STEP by breakpoints
 
     # stimulus
     def request(self, kind, row, column, data=0, lowpower=False, edge=None, late_lowpower=False):
@@ -329,6 +332,15 @@ class Bench:
             pwl_lines("sleep", steps(self.sleep)),
         ]
         parts += [pwl_lines(name, steps(self.levels[name])) for name in INPUTS]
+        if self.fine:
+            # A source of breakpoints alone, which keeps the step short where the macro reads
+            # and long through sleep and wake.
+            corners = []
+            for start, end in self.fine:
+                count = int(round((end - start) / FINE_STEP))
+                corners += [(start + index * FINE_STEP, index % 2) for index in range(count + 1)]
+            text = " ".join("%.7gn %d" % corner for corner in corners)
+            parts += ["", "* step grid", wrap("Vgrid grid 0 pwl(%s)" % text), "Rgrid grid 0 1meg"]
         # Only Q is held. Holding both storage nodes of every cell kept the operating point from
         # converging at ss and ff (over half an hour of gmin stepping), while QB follows Q.
         parts += ["", "* array contents at the start"]
@@ -511,7 +523,8 @@ def standby():
     bench = Bench("Pomra standby and wake: current in sleep, then reads from the first accepted edge",
                   Clock([PERIOD] * 40, first=first), contents)
     bench.sleep = [(0.0, 1), (sleep_end, 0)]
-    # 1 ns stopped the ss run 32 ns into the wake; 0.5 ns went through
+    # 1 ns stopped the ss run 32 ns into the wake. At 0.5 ns the ss and ff runs stopped in the
+    # first reads, so the reads get the pattern's step through a grid of breakpoints.
     bench.max_step = 0.5
     bench.rst_n = [(0.0, 0), (wake, 1)]
     # four reads, one in each mux column, from the first accepted edge
@@ -520,6 +533,7 @@ def standby():
         bench.request("r", row, row & 3, 0, False, edge)
         edge += 2
     stop = bench.clock.rise(edge) + 1.0
+    bench.fine = [(wake - 5.0, stop)]
     # neighbouring words may hold equal bits, so Q need not move: no access times here
     bench.check_reads(skip_access=set(range(len(bench.ops))))
     bench.check_cells(stop - 0.1)

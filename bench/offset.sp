@@ -29,9 +29,12 @@ Xvpre vbo vpre vddp 0 vpre_gen
 
 * bitline differential around VPRE plus a common-mode step
 * The trip is found by one operating point: a limited high-gain inverting copy of the output
-* sets the differential, so the loop settles where the output sits at half VDDP.
+* sets the differential, so the loop settles where the output sits at half VDDP. It spans
+* 50 mV first and 200 mV where that finds no trip; a wider first span let a few good samples
+* settle on a rail.
 Vref ref 0 {vddp/2}
-Bdiff diff 0 V = -0.05*tanh(500*(v(sense_out)-v(ref)))
+.param span=0.05
+Bdiff diff 0 V = -span*tanh(25/span*(v(sense_out)-v(ref)))
 Vshift shift 0 0
 Ecm cm shift vpre 0 1
 Ebl bl_source cm diff 0 0.5
@@ -79,11 +82,18 @@ set num_threads=1
 op
 let miss = abs(v(sense_out) - vhalf)
 if miss gt 0.01
-  echo "error: the trip loop settled with OUT $&miss V from half VDDP"
-else
-  let offset = v(diff)*1000
-  echo "offset_mv = $&offset"
+  alterparam span = 0.2
+  reset
+  op
 end
+
+* An amplifier that cannot trip within 200 mV reports the span's edge, which fails the row as
+* an offset at least that large.
+let miss = abs(v(sense_out) - vhalf)
+let trip_found = miss lt 0.01
+let offset = v(diff)*1000
+echo "offset_mv = $&offset"
+echo "trip_found = $&trip_found"
 
 * saturation margins at the trip
 let pair_margin_p = @n.xprobe_p.nsg13_lv_nmos[vds] - @n.xprobe_p.nsg13_lv_nmos[vdss]

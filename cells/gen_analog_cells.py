@@ -110,7 +110,7 @@ bias = sch([("o","VBNF"),("o","VBNL"),("o","VBC"),("o","VBO"),("io","VDDP"),("io
     n("M13", "VBC", "VBC", "NC", "VSS", "0.15u", "0.5u", 1, "cascode bias diode at the cascode length"),
     n("M18", "NC", "VBC", "VSS", "VSS", "0.15u", "6.5u", 1, "sets the tail at V_DSsat + 10 mV (fs) to 60 mV (sf)"),
     c("C1", "VBNF", "VSS", "16u", "16u", "fast line decap, small enough to charge in 0.5 us"),
-    c("C2", "VBNL", "VSS", "16u", "16u", "low-power line decap"),
+    c("C2", "VBNL", "VSS", "12u", "12u", "low-power line decap, small enough for its 0.25 uA diode to settle within the 1 us wake at ss"),
     c("C3", "VBC", "VSS", "12u", "12u", "cascode line decap"),
 ])
 open(W+"sa_bias.sch","w").write(bias)
@@ -128,8 +128,9 @@ vpre = sch([("i","VBO"),("o","VPRE"),("io","VDDP"),("io","VSS")], [
     p("M10", "PG", "OA", "VDDP", "VDDP", "2u", "1u", 1, ""),
     n("M11", "OT", "VBO", "VSS", "VSS", "1u", "1u", 1, "OTA tail, 0.5 uA, low gm for phase margin"),
     p("M12", "VPRE", "PG", "VDDP", "VDDP", "10u", "0.13u", 2, "pass device, sources only"),
-    n("M13", "VPRE", "VBO", "VSS", "VSS", "4u", "1u", 1, "bleed, about 5 uA; the pass device only sources"),
-    c("C1", "PG", "VPRE", "26u", "26u", "Miller compensation: 50 deg at the bleed alone, VPRE slews 0.4 V/us"),
+    n("M13", "VPRE", "VBO", "VSS", "VSS", "2u", "1u", 1, "bleed, about 2.5 uA; the pass device only sources"),
+    c("C1", "PG", "CZ", "26u", "26u", "Miller compensation: VPRE slews 0.4 V/us at start-up"),
+    r("R2", "CZ", "VPRE", "0.5u", "160u", "about 80 kOhm in series with C1: a zero near the pass device's pole at the bleed current, for phase margin at ff"),
     c("C2", "VPRE", "VSS", "82u", "82u", "VPRE decap, about 10 pF: a write restores some 200 fC through the precharge at once"),
 ])
 open(W+"vpre_gen.sch","w").write(vpre)

@@ -102,10 +102,10 @@ C {sg13g2_pr/cap_cmim.sym} 1160 620 0 0 {name=C1 model=cap_cmim w=16u l=16u m=1 
 C {lab_pin.sym} 1160 590 0 1 {name=l59 lab=VBNF}
 C {lab_pin.sym} 1160 650 0 1 {name=l60 lab=VSS}
 T {fast line decap, small enough to charge in 0.5 us} 1200 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1480 620 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 620 0 0 {name=C2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 590 0 1 {name=l61 lab=VBNL}
 C {lab_pin.sym} 1480 650 0 1 {name=l62 lab=VSS}
-T {low-power line decap} 1520 670 0 0 0.2 0.2 {}
+T {low-power line decap, small enough for its 0.25 uA diode to settle within the 1 us wake at ss} 1520 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 620 0 0 {name=C3 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 590 0 1 {name=l63 lab=VBC}
 C {lab_pin.sym} 1800 650 0 1 {name=l64 lab=VSS}

@@ -119,7 +119,7 @@ module sequencer (
 
     // latch, then sense enable, then precharge
     (* keep *) sg13g2_nor2b_1 latch_gate (.Y(LAT_EN), .A(latch_closed), .B_N(sense_start));
-    (* keep *) sg13g2_dlygate4sd1_1 sense_hold (.X(sense_closed), .A(latch_closed));
+    (* keep *) sg13g2_buf_1 sense_hold (.X(sense_closed), .A(latch_closed));
     (* keep *) sg13g2_nor2b_1 sense_gate (.Y(sense_on), .A(sense_closed), .B_N(sense_start));
     (* keep *) sg13g2_nor2b_2 fast_enable (.Y(SAEF), .A(lowpower), .B_N(sense_on));
     (* keep *) sg13g2_and2_2 lowpower_enable (.X(SAEL), .A(lowpower), .B(sense_on));
