@@ -570,6 +570,10 @@ def slow_read():
     bench.request("r", 6, column, 0, False, fast_cycles - 2)
     op = bench.request("r", row, column, 0, False, fast_cycles)
     stop = bench.clock.rise(fast_cycles + 3) + 1.0
+    # The long step of the slow cycle stopped the run in its first read at ff, so both reads
+    # and the cycles after the slow one get the pattern's step through breakpoints.
+    bench.fine = [(0.0, bench.clock.rise(fast_cycles) + 20.0),
+                  (bench.clock.rise(fast_cycles + 1) - 1.0, stop)]
     bench.check_reads(skip_access={0})
     # Q still holds the word just before the edge that ends the slow cycle
     late = bench.clock.rise(op.edge + 1) - 5.0

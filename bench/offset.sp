@@ -87,11 +87,15 @@ if miss gt 0.01
   op
 end
 
-* An amplifier that cannot trip within 200 mV reports the span's edge, which fails the row as
-* an offset at least that large.
+* An amplifier that cannot trip within 200 mV reports the span's edge, less its output's
+* distance from the trip over the loop's gain of 25, which fails the row as an offset at least
+* that large.
 let miss = abs(v(sense_out) - vhalf)
 let trip_found = miss lt 0.01
 let offset = v(diff)*1000
+if miss gt 0.01
+  let offset = offset - (v(sense_out) - vhalf)*1000/25
+end
 echo "offset_mv = $&offset"
 echo "trip_found = $&trip_found"
 

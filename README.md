@@ -45,7 +45,7 @@ RESULTS
 | SLEEP | in | 1 turns the periphery supply off; the array keeps its data |
 | VDD, VSS | supply | VDD stays on |
 
-A, WE, D and LP are held in latches that are open while CLK is low and READY is high, so they must be valid before the rising edge that captures the request and held until just after it. At that edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read it falls again after one more delay cell, and sense enable rises a buffer and three gates after that. The data latches are transparent while sense enable is high, and they close when the replica amplifier has resolved. The read ends at the first rising edge after that, and READY is high for the next cycle, in which the bitlines finish their precharge. A fast read or a write therefore takes 2 cycles at 200 MHz, and a low-power read 3 or 4. A write keeps its wordline up for a longer tap of the same chain, and its data lines are pulled back towards VPRE by a pre-restore device from VDDP before the precharge takes over.
+A, WE, D and LP are held in latches that are open while CLK is low and READY is high, so they must be valid before the rising edge that captures the request and held until just after it. At that edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read it falls again after one more delay cell, and sense enable rises a buffer and three gates after that. The data latches are transparent while sense enable is high, and they close when the replica amplifier has resolved. The read ends at the first rising edge after that, and READY is high for the next cycle, in which the bitlines finish their precharge. A fast read or a write therefore takes 2 cycles at 200 MHz. A low-power read takes 3 in a burst, and up to 5 after a long idle, because its 1 uA tail must first pull down the cascode and pair sources that float up while the amplifier is off. A write keeps its wordline up for a longer tap of the same chain, and its data lines are pulled back towards VPRE by a pre-restore device from VDDP before the precharge takes over.
 
 The sense amplifiers' outputs return to zero between reads, so a bit that reads 1 twice in a row dips low from the second read's sense enable until the amplifier resolves, about 1 ns in fast mode and 2 to 4 ns in low-power mode. Q is valid at the access time after the capturing edge at any clock period.
 
