@@ -18,7 +18,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - any corner, fast mode, one read every 10 ns: about 60 fC a read into four tail gates, 6 uA on average against 2 uA of bias, so the line sags and every bit fails
      - blocks the function and access rows
      - tail and cascode gates on static, decoupled lines; since the self-timed read, one tail per mode on its own line (VBNF, VBNL), each switched at its drain by its mode's enable (SAEF, SAEL). The MOS capacitor from SAE to VBN of the first circuit is gone (row C6)
-     - pattern bench, both halves, at tt (function_typical) and every corner: «FUNC»
+     - pattern bench, both halves, at tt (function_typical) and every corner: 0 errors at tt in both halves (function_typical); 5 errors at ss in the first half, from a refused request after the first read that followed the writes (signoff/pending), 0 everywhere else
    * - 2
      - CI CPU time three to five times the plan's figure
      - about 2,800 devices at 8.5 us a device and iteration: 60 to 100 CPU minutes a pattern run
@@ -66,7 +66,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - a mirror at minimum length but the plan's width still gives 5.3 mV; one missing tie stays within LU.b of another
      - blocks the faults check
      - the mirror fault uses the device generator's default 0.15 x 0.13 um; the layout fault removes every tie
-     - the mirror fault (tests/faults/mirror_default_size.patch, schematic and drawn cell) on both offset rows, and the layout fault (every substrate tie of the drawn amplifier left out) on the kit's DRC and the project's LU.b row: «FAULTS». The logic fault waits for the logic bench (signoff/pending)
+     - the mirror fault (tests/faults/mirror_default_size.patch, schematic and drawn cell) on both offset rows, and the layout fault (every substrate tie of the drawn amplifier left out) on the kit's DRC and the project's LU.b row: in the CI run of 645e68f the replica-margin fault and the mirror fault on the low-power row were caught, and the mirror fault on the fast row was not, because every ss sample gave the same offset at the loop's edge. With the offset bench's change in the next commit, signoff sim of the faulted copy gave 9.7 mV (ss) and 39.9 mV (tt) on the fast row, 20 samples each. The layout fault was caught by the kit's DRC (20 LU.b errors) and the project's LU.b row (19) in signoff run of sense_amp.toml. The logic fault waits for the logic bench (signoff/pending)
    * - 10
      - The VPRE regulator was tested where it cannot fail, and it cannot sink
      - ss 0 C: the pass device carries only leakage at its DC point while a precharge draws about 70 uA for 5 ns
@@ -96,13 +96,13 @@ The plan was reviewed once before any design work, by reviewers who had no part 
      - 32 kHz, ff 1.32 V 70 C, a read whose 15 column neighbours hold the opposite value: the high bitline leaks away within about 10 us and Q can flip before LAT_EN falls
      - wrong read data at a legal clock
      - first, the wordline stayed high until LAT_EN fell. Since the self-timed read the wordline is a short pulse and the latch closes a few nanoseconds after the edge at any clock, so the bitlines float only for that time
-     - slow_read bench at ff (project rows slow_clock_read and slow_clock_access): «SLOW»
+     - slow_read bench at ff (project rows slow_clock_read and slow_clock_access): 0 errors and 2.12 ns from the clock to valid data (signoff sim of the commit after 645e68f; the CI run of 645e68f stopped in ngspice there)
    * - 15
      - The 1 us wake time is not guaranteed
      - ss 1.08 V 0 C: 300 ns for VDDP to rise and up to 900 ns for the bias to settle, so the first reads after RST_N can use an unsettled tail and VPRE
      - wrong reads after wake
      - the standby bench wakes through the real header with RST_N raised exactly 1 us after SLEEP falls, reads four words (one in each mux column) from the first accepted edge, and checks every cell, at every corner (project row wake_retention_corners); the clock is held low through sleep and wake
-     - standby bench at every corner: «WAKE»
+     - standby bench at every corner: 0 retention errors at every corner in the CI run of 645e68f
 
 Changes after the review
 ------------------------
@@ -123,7 +123,7 @@ The first circuits changed the plan in the places below. The changes of the self
 Review of the first circuit and of the self-timed read
 ------------------------------------------------------
 
-The first circuit was reviewed once more from its netlists and measured figures (C1 to C6), and the self-timed read that answered C1 was reviewed in turn (S1 to S5). Both reviews worked by hand calculation. Figures below come from the CI run of commit «COMMIT» (``.ci/run`` on a clean clone, every corner of the lock) unless a note is named, from the schematic except the drawn sense amplifier and column mux, which are simulated extracted.
+The first circuit was reviewed once more from its netlists and measured figures (C1 to C6), and the self-timed read that answered C1 was reviewed in turn (S1 to S5). Both reviews worked by hand calculation. Figures below come from the CI run of commit 645e68f (``.ci/run`` on a clean clone, every corner of the lock) unless a note is named, from the schematic except the drawn sense amplifier and column mux, which are simulated extracted.
 
 .. list-table::
    :header-rows: 1
@@ -140,43 +140,43 @@ The first circuit was reviewed once more from its netlists and measured figures 
      - tt, fast: SAE and LAT_EN high from the falling edge to the next rising edge, the held wordline discharges every bitline, about 30 fJ per ns of period
      - the main figure and access fail at the clocks a battery microcontroller uses
      - self-timed read: the wordline is a pulse cut by a delay tap, SAE follows one gate later, and the data latches close when a replica amplifier has resolved (note on the self-timed read)
-     - energy bench at tt: «E200» pJ at 200 MHz and «E20» pJ at 20 MHz (fast); slow_read at ff: clock to valid data «SLOWACC» ns in a 32 kHz cycle
+     - energy bench at tt: 1.982 pJ at 200 MHz and 2.700 pJ at 20 MHz (fast); slow_read at ff: clock to valid data 2.12 (signoff sim of the next commit, whose slow-clock deck steps its reads at 0.1 ns; the CI run of 645e68f stopped there in ngspice) ns in a 32 kHz cycle
    * - C2
      - A low-power read costs more than a fast one
      - tt, 200 MHz: two more cycles of clock and idle current against a small saving in tail current
      - the low-power mode saves nothing
      - the read ends at the first edge after its latch has closed
-     - energy bench at tt: low-power «ELP200» pJ at 200 MHz and «ELP20» pJ at 20 MHz, against «E200» and «E20» pJ fast. A low-power read still costs more, because its tails and the replica stay on for several nanoseconds and it holds for four cycles; it is printed, not bound
+     - energy bench at tt: low-power 2.381 pJ at 200 MHz and 2.498 pJ at 20 MHz, against 1.982 and 2.700 pJ fast. At 200 MHz a low-power read still costs more, because its clock runs for more cycles while its tails resolve slowly; at 20 MHz it costs less. Both are printed, not bound
    * - C3
      - LP is not latched
      - an LP change 0.15 ns after a capturing edge turned a fast read into a slow one and moved the tail line in mid-read
      - wrong access length and lost requests
      - LP in a request latch like A and WE; the enables SAEF and SAEL are decoded from the latched mode
-     - pattern bench: LP rises 0.15 ns after the edge that accepts the last fast read of the first half, and every read checks that the other mode's enable stays low; «C3RESULT»
+     - pattern bench: LP rises 0.15 ns after the edge that accepts the last fast read of the first half, and every read checks that the other mode's enable stays low; 0 errors in the first half at tt, ff, sf and fs; the 5 errors at ss came from the first read after the writes, not from the mode change (function_corners in signoff/pending)
    * - C4
      - VPRE moves by about 0.1 V per read and at the start of a burst
      - every read discharged 0.5 pF of lines; the pass device needs more gate drive at a burst, slewed slowly
      - the pair and tail leave their window
      - smaller swings from the self-timed read; VPRE decap 10 pF instead of 5 pF; a pre-restore NMOS from VDDP on each data line lifts a written line to about VPRE - Vt, so the regulator restores only the rest
-     - pattern bench prints vpre_error_mv at every corner: «VPRE». Not met: each write still draws about 350 fC and each read about 170 fC from VPRE at tt, and the regulator's OTA slews its gate too slowly for a burst (note on VPRE in bursts); listed in signoff/pending
+     - pattern bench prints vpre_error_mv at every corner: 99 mV (fs) to 133 mV (ff). Not met: each write still draws about 350 fC and each read about 170 fC from VPRE at tt, and the regulator's OTA slews its gate too slowly for a burst (note on VPRE in bursts); listed in signoff/pending
    * - C5
      - The start-up row cannot fail on a bias that never starts
      - injector removed: every node frozen after the ramp, both criteria met at once
      - start-up not shown
      - the startup bench bounds the final tail current (5 to 20 uA fast, 0.5 to 2 uA low power) and VPRE (above 0.55 V and at least 100 mV below VDDP), in both modes
-     - startup bench at every corner, both modes, both ramps: «STARTUP»
+     - startup bench at every corner, both modes, both ramps: settling in 920 ns (fast) and 930 ns (low power) at worst, both at ff with the 10 us ramp; fast tails 9.4 to 14.9 uA, low-power tails 1.15 to 2.15 uA, VPRE 0.77 V or more and at least 203 mV below VDDP. With the injector removed, an earlier form of the circuit settled in 1127 ns and 1234 ns at ss and failed both settling rows (note on start-up bounds)
    * - C6
      - The tail line jumps at every sense
      - tt: VBN up 96 mV within 2 ns of SAE rising, down 143 mV after it falls
      - the tails sense at about twice their design current
      - one tail per mode on its own static line, with its enable switch at the tail's drain; the SAE-to-VBN capacitor removed (note on the tail switch kick)
-     - pattern bench prints each line's largest departure at every corner: «TAIL»
+     - pattern bench prints each line's largest departure at every corner: at most 18 mV on the fast line and 23 mV on the low-power line, both at ff, against 96 mV and 143 mV in the first circuit
    * - S1
      - A resolve delay sized at ss closes the latch too early at tt and fs
      - tt, fast read of a 1: 1.24 ns to resolve against a chain of 1.05 ns
      - every fast read of a 1 fails at tt and fs
      - the latch is closed by a replica amplifier on the same enables and bias lines, whose input device is twice as wide on one side, so it resolves later than a real amplifier with 60 mV in either mode; no delay chain sets the resolve time
-     - pattern bench prints the resolve margin, the time from the last Q bit settling to LAT_EN falling, at every corner: «MARGIN»
+     - pattern bench prints the resolve margin, the time from the last Q bit settling to LAT_EN falling, at every corner: at least 0.27 ns in fast mode and 0.03 ns in low-power mode, both at fs. The low-power margin is thin there
    * - S2
      - An LP-to-fast change starves the tails for the next fast read
      - tt: the shared line 27 mV low with a 50 ns time constant
@@ -194,10 +194,10 @@ The first circuit was reviewed once more from its netlists and measured figures 
      - tt: about 70% of the old charge on twelve unselected bitlines
      - energy and VPRE ripple barely improve
      - WL_EN falls at a tap of the chain, and SAE rises a buffer and three gates later
-     - bitline differential at SAE: «BLD» (pattern bench); energy under C1
+     - bitline differential at SAE: 107.8 mV (fs) to 207 mV (ff) in fast mode and 103.8 to 182 mV in low-power mode, where every request was accepted; an unselected bitline still swings by 668 mV at tt (energy bench) (pattern bench); energy under C1
    * - S5
      - Read energy still grows with the period
      - about 6 uA of idle current costs 14 fJ per ns
      - the main figure fails at slow clocks
-     - reads end at the first edge after the latch closes; the bias and regulator idle near «IDLE» uA
-     - energy bench at 20 MHz, the project's stretch row read_energy_fast_20mhz: «E20» pJ against 2 pJ, printed only
+     - reads end at the first edge after the latch closes; the bias and regulator idle near 6.6 uA
+     - energy bench at 20 MHz, the project's stretch row read_energy_fast_20mhz: 2.700 pJ against 2 pJ, printed only

@@ -27,7 +27,50 @@ Reads are self-timed. The wordline is a short pulse cut by a tap of a delay chai
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run of commit 645e68f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pomra.toml`), at the five corners of the lock (tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C, fs 1.08 V 0 C), with the worst corner named. The leaf cells are simulated from their schematics with estimated wire loads, except the drawn sense amplifier and column mux, which are simulated from their extracted layouts. That run ended SIGNOFF FAIL: besides the rows below that stand in signoff/pending, the slow-clock read stopped in ngspice at ff, and the mirror fault gave the same offset in every sample at ss. The next commit put the slow-clock read's reads on a 0.1 ns step grid and made the offset bench report a failing amplifier's distance from its trip, and `signoff sim` of those benches then gave the figures marked so; the whole CI was not run again on it.
+
+| row | limit | figure | worst corner | status |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 | tt | met |
+| function_corners | 0 errors | 0 at tt, ff, sf, fs; 5 at ss (first half of the pattern) | ss | not met, in signoff/pending |
+| function_inverse_corners (own row) | 0 errors | 0 | every corner | met |
+| access_fast | 6 ns | 3.61 ns where every request was accepted; 23.6 ns at ss in the first half, a refused request | ss | not met, in signoff/pending |
+| access_fast_stretch | 4 ns (stretch) | 3.61 ns (ss, second half) | ss | stretch, printed only |
+| access_lowpower | 25 ns | 7.39 ns | ss | met |
+| read_energy_fast | 2 pJ | 1.982 pJ (sequencer 1.092 pJ) | tt | met |
+| read_energy_fast_20mhz (own stretch row) | 2 pJ | 2.700 pJ | tt | stretch, printed only |
+| offset_sigma_fast | 8 mV | 5.02 mV, 100 samples | sf | met, amplifier extracted |
+| offset_sigma_lowpower | 8 mV | 5.05 mV, 100 samples | ss | met, amplifier extracted |
+| bitline_differential_fast, goal of six sigmas | 30 mV | 107.8 mV where every request was accepted (22 sigmas) | fs | goal not met at ss, in signoff/pending |
+| bitline_differential_lowpower, goal of six sigmas | 30 mV | 103.8 mV (21 sigmas) | fs | met |
+| offset_shift_cm | 1 mV | 0.220 mV | sf, fast | met |
+| standby_current | 1 uA | 0.337 uA | ff | met |
+| standby_retention | 0 errors | 0 | ff | met |
+| wake_retention_corners (own row) | 0 errors | 0 | every corner | met |
+| vpre_phase_margin | 45 deg | 49.4 deg | fs | met |
+| bias_startup | 1000 ns | 920 ns | ff, 10 us ramp | met |
+| bias_startup_lowpower (own row) | 1000 ns | 930 ns | ff, 10 us ramp | met |
+| startup tail and VPRE bounds (own rows) | see signoff/pomra.toml | fast tail 9.4 to 14.9 uA, low-power tail 1.15 to 2.15 uA, VPRE 0.77 V or more and 203 mV or more below VDDP | | met |
+| vpre_error (own row, both halves) | 50 mV | 133 mV | ff | not met, in signoff/pending |
+| slow_clock_read (own row) | 0 errors | 0 (`signoff sim`, commit after 645e68f) | ff | met |
+| slow_clock_access (own row) | 6 ns | 2.12 ns (`signoff sim`, commit after 645e68f) | ff | met |
+| model, logic and flow rows | as locked | no figure | | not built, in signoff/pending |
+
+Other figures of the same run: access_fast 2.14 ns at ff and 2.65 ns at tt; access_lowpower 4.27 ns at ff; the tail lines depart from their levels by at most 18 mV (fast) and 23 mV (low power), both at ff; the resolve margin, from the last Q bit settling to the latch closing, is at least 0.27 ns in fast mode and 0.03 ns in low-power mode (both fs); an unselected bitline swings by 668 mV in a fast read at tt. Both drawn blocks pass the kit's DRC and match their schematics (signoff/sense_amp.toml and signoff/column_mux.toml, SIGNOFF PASS); the sense amplifier resolves 50 mV in 2.31 ns at worst (ff), the mux's on-resistance is 2.98 kOhm at worst (ss).
+
+CPU minutes of each bench in that run (one ngspice thread a run, eight cores; each run's CPU time sampled every 3 s, so runs of a few seconds are counted only in the total):
+
+| bench | runs | longest run | all runs |
+|---|---|---|---|
+| pattern (first half) | 5 | 16.9 | 80.0 |
+| pattern_inverse | 5 | 16.4 | 78.0 |
+| energy | 1 | 12.0 | 12.0 |
+| standby and wake | 5 | 5.0 | 23.3 |
+| startup | 30 | 0.6 | 9.4 |
+| slow_read | 1 | 1.4 | 1.4 |
+| offset, cm_shift, vpre_loop, the faults' reruns, builds and unit tests | about 2,000 | under 0.2 | about 40 |
+
+The whole of .ci/run took 244 CPU minutes and 40 minutes of wall time, over the budget of 160 CPU minutes. On two cores it would take about two hours.
 
 ## Ports
 
