@@ -25,3 +25,8 @@ Resolve times from SAE at 50% to OUT at 0.5 V, in a bench of one amplifier and t
 | ss 1.08 V 0 C | low power | 10.13 ns | 13.13 ns | 14.28 ns | 15.58 ns |
 
 A replica with a doubled low-power tail resolved before the real amplifier (7.0 ns against 9.5 ns at ss), so it was not kept.
+
+## The first read after a burst of writes
+While the enables are low, the tail and cascode sources of every amplifier float up towards the pair's common source. The first read after a long pause therefore starts its tail from there, and it resolves later than the reads that follow it. In the CI run of commit 645e68f at ss, the first fast read after the sixteen writes of the pattern closed its latch 4.75 ns after the capturing edge, against about 4.0 ns for the reads after it. The access flop missed the edge at 5 ns, the read held for a third cycle, and the bench, which sends its requests on a fixed schedule, found READY low at the next one: 5 errors, and an access time taken from the wrong edge. The crossing run of the short whole-macro bench at ss 1.08 V 0 C showed the same. In low-power mode the same effect stretches the first read to about 15 ns at ss, which is why the benches give a low-power read five cycles.
+
+The macro does what its port table says, since it holds READY low for the extra cycle. What is open is either a bench that waits for READY before its next request, or a tail whose nodes are held near their operating levels while the amplifier is off, so that the first read is as fast as the rest. Both stand in signoff/pending.
