@@ -106,10 +106,10 @@ module sequencer (
     (* keep *) sg13g2_and2_1 decode_tap (.X(sense_start), .A(decode_delayed), .B(reading));
 
     // The replica amplifier's output rises once it has resolved and falls again when its enable
-    // does, so it sets a latch that holds until the read's chain clears. Neither this latch nor
-    // the reset synchroniser takes a constant 1, because the kit's tie cell has a floating
-    // diode node that stalled ngspice whenever a latch opened onto it.
-    // The replica's wider input device makes it resolve later than an amplifier with 100 mV,
+    // does, so it sets a latch that holds until the read's chain clears. The latch takes
+    // reading, which is high whenever it may open, rather than a constant 1 from the kit's tie
+    // cell: with the tie cell, whole-macro runs stopped in ngspice as this latch opened, for a
+    // reason we did not find. The replica resolves later than a real amplifier with 60 mV,
     // which is the margin, so no delay cell follows it.
     logic latch_closed, sense_closed, sense_on;
 
