@@ -1,4 +1,4 @@
-sense amplifier input offset by DC sweep to the latch input trip
+sense amplifier input offset: the differential at which the latch input sits at half VDDP, found by a DC loop
 
 .param lowpower=0
 .param vddp={vdd-0.03}
