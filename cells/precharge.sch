@@ -9,7 +9,7 @@ C {iopin.sym} 0 -220 0 1 {name=p2 lab=BLB}
 C {ipin.sym} 0 -180 0 0 {name=p3 lab=PRE_B}
 C {iopin.sym} 0 -140 0 1 {name=p4 lab=VPRE}
 C {iopin.sym} 0 -100 0 1 {name=p5 lab=VDDP}
-T {precharge: 0.5 um, since a read leaves only a few hundred mV to restore and each um costs energy on PRE_B every read; the pattern and wake benches read back at every corner with it} 100 60 0 0 0.2 0.2 {}
+T {precharge: 0.5 um, since a read leaves only a few hundred mV to restore and each um costs energy on PRE_B every read; in the CI run of 645e68f every read found its bitlines restored} 100 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 0 0 0 {name=l1 lab=PRE_B}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=VPRE}
