@@ -18,13 +18,26 @@ SENTINEL = 1            # preset of every measured time; a failed measurement ke
 # rising edges from RST_N rising to the edge that accepts the first request
 RESET_LATENCY = 3
 
-FINE_STEP = 0.1          # ns, the step that carried every whole-macro read through
+# ns, the step that carried every whole-macro read through
+FINE_STEP = 0.1
 
-# A low-power read ends at the first rising edge after the replica amplifier has resolved. In a
-# burst that is about 7 ns after the capturing edge at ss. After a long idle, such as a burst of
-# writes, the 1 uA tail must first pull down the floating cascode and pair sources, and the
-# latch closed 14.8 ns after the edge at ss, too close to the fourth edge for the access flop.
-LOWPOWER_READ_CYCLES = 5
+# At each breakpoint ngspice cuts its next step to a tenth of the gap to the following one and
+# then at most doubles it, so breakpoints every 2.5 steps hold the step under that bound with
+# about four timepoints between them. Breakpoints one step apart gave about five timepoints a
+# step, twice a plain maximum step.
+GRID_SPACING = 2.5
+
+# A read ends at the first rising edge after the replica amplifier has resolved, and READY is then
+# high for one cycle. A fast read takes 2 cycles and a low-power read in a burst 3 (its latch closes
+# about 7.5 ns after the capturing edge at ss). A read whose tail has idled since the last read
+# in its mode, after writes or a mode change, first pulls down its floating cascode and pair
+# sources: at ss the latch closed 4.75 ns after the edge in fast mode, which missed the next edge,
+# and 14.8 ns in low-power mode, too close to the fourth edge. The bench waits for READY as a
+# controller would, so such a read gets the longer schedule.
+FAST_READ_CYCLES = 2
+FAST_COLD_READ_CYCLES = 3
+LOWPOWER_READ_CYCLES = 3
+LOWPOWER_COLD_READ_CYCLES = 5
 
 INCLUDES = """\
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -82,8 +95,6 @@ class Op:
     def cycles(self):
         if self.length:
             return self.length
-        if self.kind == "r" and self.lowpower:
-            return LOWPOWER_READ_CYCLES
         return 2
 
     @property
@@ -145,6 +156,17 @@ def steps(points):
     return corners
 
 
+def merged(windows):
+    """Overlapping (start, end) windows joined, in order of their start."""
+    out = []
+    for start, end in sorted(windows):
+        if out and start <= out[-1][1] + FINE_STEP:
+            out[-1] = (out[-1][0], max(out[-1][1], end))
+        else:
+            out.append((start, end))
+    return out
+
+
 class Bench:
     def __init__(self, title, clock, contents):
         self.title, self.clock = title, clock
@@ -169,7 +191,8 @@ class Bench:
         # timepoints as the default solver and a faster operating point. The 1 TOhm shunt on
         # every node adds about 1 pA a node.
         self.options = "method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 rshunt=1e12 klu"
-        self.fine = []          # windows (start, end) in ns held to FINE_STEP by breakpoints
+        self.fine = []          # windows (start, end) in ns held under FINE_STEP by breakpoints
+        self.coarse = []        # windows (start, end, step) in ns held under a step of their own
 
     # stimulus
     def request(self, kind, row, column, data=0, lowpower=False, edge=None, late_lowpower=False):
@@ -179,6 +202,13 @@ class Bench:
         and must not change the access that edge accepted.
         """
         op = Op(kind, row, column, data, lowpower, edge)
+        if kind == "r":
+            last = self.ops[-1] if self.ops else None
+            cold = last is None or last.kind != "r" or last.lowpower != lowpower
+            if lowpower:
+                op.length = LOWPOWER_COLD_READ_CYCLES if cold else LOWPOWER_READ_CYCLES
+            else:
+                op.length = FAST_COLD_READ_CYCLES if cold else FAST_READ_CYCLES
         self.ops.append(op)
         start = self.clock.fall(edge - 1)
         end = self.clock.fall(edge)
@@ -332,13 +362,16 @@ class Bench:
             pwl_lines("sleep", steps(self.sleep)),
         ]
         parts += [pwl_lines(name, steps(self.levels[name])) for name in INPUTS]
-        if self.fine:
+        if self.fine or self.coarse:
             # A source of breakpoints alone, which keeps the step short where the macro reads
             # and long through sleep and wake.
-            corners = []
-            for start, end in self.fine:
-                count = int(round((end - start) / FINE_STEP))
-                corners += [(start + index * FINE_STEP, index % 2) for index in range(count + 1)]
+            times = set()
+            windows = [(start, end, FINE_STEP) for start, end in merged(self.fine)] + self.coarse
+            for start, end, step in windows:
+                spacing = GRID_SPACING * step
+                count = int(round((end - start) / spacing))
+                times.update(round(start + index * spacing, 4) for index in range(count + 1))
+            corners = [(time, index % 2) for index, time in enumerate(sorted(times))]
             text = " ".join("%.7gn %d" % corner for corner in corners)
             parts += ["", "* step grid", wrap("Vgrid grid 0 pwl(%s)" % text), "Rgrid grid 0 1meg"]
         # Only Q is held. Holding both storage nodes of every cell kept the operating point from
@@ -447,14 +480,20 @@ def energy():
     slow = 10 * PERIOD
     groups = [("read_energy_pj", False, PERIOD, 6), ("read_energy_lowpower_pj", True, PERIOD, 6),
               ("read_energy_20mhz_pj", False, slow, 4), ("read_energy_lowpower_20mhz_pj", True, slow, 4)]
+    def cycles(lowpower, period, index):
+        if period != PERIOD:
+            return 2
+        if lowpower:
+            return LOWPOWER_COLD_READ_CYCLES if index == 0 else LOWPOWER_READ_CYCLES
+        return FAST_COLD_READ_CYCLES if index == 0 else FAST_READ_CYCLES
+
     periods = [PERIOD] * 10
     for _, lowpower, period, reads in groups:
-        cycles = LOWPOWER_READ_CYCLES if lowpower and period == PERIOD else 2
-        periods += [period] * (cycles * reads)
+        periods += [period] * sum(cycles(lowpower, period, index) for index in range(reads))
     periods += [PERIOD] * 4
     bench = Bench("Pomra energy: reads that change every Q bit, both modes, 200 and 20 MHz",
                   Clock(periods), contents)
-    # the 20 MHz groups idle for most of each cycle, 900 ns in all, and 0.2 ns went through here
+    # the 20 MHz groups idle for most of each cycle, 800 ns in all, and 0.2 ns went through here
     bench.max_step = 0.2
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     words = [(0, 0, checkerboard(0)), (1, 1, checkerboard(1))]
@@ -464,11 +503,10 @@ def energy():
         edge += 2
     windows = []
     for figure, lowpower, period, reads in groups:
-        cycles = LOWPOWER_READ_CYCLES if lowpower and period == PERIOD else 2
         for index in range(reads):
             row, column, _ = words[index % 2]
             op = bench.request("r", row, column, 0, lowpower, edge)
-            op.length = cycles
+            op.length = cycles(lowpower, period, index)
             if index == 2:
                 start = bench.clock.rise(edge)
             edge += op.cycles
@@ -494,7 +532,10 @@ def energy():
         "\n".join("Ctwin_ca%d tca%d 0 15f" % (bit, bit) for bit in range(2)),
         "\n".join("Ctwin_dw%d tdw%d 0 10f" % (bit, bit) for bit in range(4)),
     ]
-    bench.saves += ["i(vseq)"]
+    bench.saves += ["i(vseq)", "v(xdut.wl0)", "v(xdut.pre_b)"]
+    # waveforms of the reads of word 0, for the datasheet's plot
+    bench.finals.append("wrdata read_wave.txt v(clk) v(xdut.pre_b) v(xdut.wl0) v(xdut.saef)"
+                        " v(xdut.sael) v(xdut.lat_en) v(xdut.xbit0.dl) v(xdut.xbit0.dlb) v(q0)")
     for figure, start, end, count in windows:
         share = figure.replace("read_energy", "sequencer_energy")
         bench.finals += [
@@ -523,15 +564,17 @@ def standby():
     bench = Bench("Pomra standby and wake: current in sleep, then reads from the first accepted edge",
                   Clock([PERIOD] * 40, first=first), contents)
     bench.sleep = [(0.0, 1), (sleep_end, 0)]
-    # 1 ns stopped the ss run 32 ns into the wake. At 0.5 ns the ss and ff runs stopped in the
-    # first reads, so the reads get the pattern's step through a grid of breakpoints.
-    bench.max_step = 0.5
+    # 1 ns stopped the ss run 32 ns into the wake, and at 0.5 ns the ss and ff runs stopped in
+    # the first reads. The wake's first 200 ns are held under 0.5 ns and the reads under the
+    # pattern's step, both through grids of breakpoints, and the quiet spans between take 2 ns.
+    bench.max_step = 2.0
+    bench.coarse = [(sleep_end - 5.0, sleep_end + 200.0, 0.5)]
     bench.rst_n = [(0.0, 0), (wake, 1)]
     # four reads, one in each mux column, from the first accepted edge
     edge = RESET_LATENCY
     for row in (0, 5, 10, 15):
-        bench.request("r", row, row & 3, 0, False, edge)
-        edge += 2
+        op = bench.request("r", row, row & 3, 0, False, edge)
+        edge += op.cycles
     stop = bench.clock.rise(edge) + 1.0
     bench.fine = [(wake - 5.0, stop)]
     # neighbouring words may hold equal bits, so Q need not move: no access times here
@@ -567,7 +610,7 @@ def slow_read():
                   Clock([PERIOD] * fast_cycles + [slow] + [PERIOD] * 3), contents)
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     bench.max_step = 100.0
-    bench.request("r", 6, column, 0, False, fast_cycles - 2)
+    bench.request("r", 6, column, 0, False, fast_cycles - FAST_COLD_READ_CYCLES)
     op = bench.request("r", row, column, 0, False, fast_cycles)
     stop = bench.clock.rise(fast_cycles + 3) + 1.0
     # The long step of the slow cycle stopped the run in its first read at ff, so both reads

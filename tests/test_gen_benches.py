@@ -52,7 +52,9 @@ class Stub:
 
         LAT_EN falls LATCH_CLOSE ns after the clock in either mode.
         """
-        self.bench.request("r", row, column, 0, lowpower, edge)
+        op = self.bench.request("r", row, column, 0, lowpower, edge)
+        # the stub's reads keep one length a mode, whatever came before
+        op.length = gen.LOWPOWER_COLD_READ_CYCLES if lowpower else gen.FAST_READ_CYCLES
         word = gen.word_of(self.cells, row, column)
         rise = self.clock.rise(edge)
         sae = rise + (4.0 if lowpower else 0.8)
@@ -169,7 +171,7 @@ def known_reads(stub):
     """A fast read at edge 2 and a low-power read at edge 4; returns the stop time."""
     stub.read(0, 0, 2, FAST_ACCESS, FAST_DIFFERENTIAL)
     stub.read(1, 1, 4, LOWPOWER_ACCESS, LOWPOWER_DIFFERENTIAL, lowpower=True)
-    return stub.clock.rise(4 + gen.LOWPOWER_READ_CYCLES) + 1.0
+    return stub.clock.rise(4 + gen.LOWPOWER_COLD_READ_CYCLES) + 1.0
 
 
 @unittest.skipIf(NGSPICE is None, "ngspice not found")
@@ -336,6 +338,29 @@ class MeasurementTest(unittest.TestCase):
                 garble(stub)
                 figures, log = stub.measure(stop)
                 self.assertFalse(passes(figures), "%s\n%s" % (figures, log))
+
+
+class ScheduleTest(unittest.TestCase):
+    def lengths(self, requests):
+        bench = gen.Bench("schedule", gen.Clock([gen.PERIOD] * 60), gen.random_contents(seed=1))
+        edge, lengths = 6, []
+        for kind, lowpower in requests:
+            op = bench.request(kind, 0, 0, 0, lowpower, edge)
+            lengths.append(op.cycles)
+            edge += op.cycles
+        return lengths
+
+    def test_cold_reads_get_the_longer_schedule(self):
+        requests = [("w", False), ("r", False), ("r", False), ("r", True), ("r", True),
+                    ("w", True), ("r", True), ("r", False)]
+        expected = [2, gen.FAST_COLD_READ_CYCLES, gen.FAST_READ_CYCLES,
+                    gen.LOWPOWER_COLD_READ_CYCLES, gen.LOWPOWER_READ_CYCLES,
+                    2, gen.LOWPOWER_COLD_READ_CYCLES, gen.FAST_COLD_READ_CYCLES]
+        self.assertEqual(self.lengths(requests), expected)
+
+    def test_first_request_is_cold(self):
+        self.assertEqual(self.lengths([("r", True)]), [gen.LOWPOWER_COLD_READ_CYCLES])
+        self.assertEqual(self.lengths([("r", False)]), [gen.FAST_COLD_READ_CYCLES])
 
 
 if __name__ == "__main__":
