@@ -42,7 +42,7 @@ module sequencer (
     logic [1:0] column;
     logic [3:0] data;
     logic write, lowpower;
-    logic active, resolved;
+    logic active, resolved, started;
     logic accept, capture_open, data_open;
 
     (* keep *) sg13g2_nor2b_1 ready_gate (.Y(READY), .A(active), .B_N(reset_sync[1]));
@@ -64,8 +64,16 @@ module sequencer (
         (* keep *) sg13g2_dlhrq_1 latch (.Q(address_held[bit_index]), .D(A[bit_index]),
                                          .GATE(capture_open), .RESET_B(RST_N));
     end
-    (* keep *) sg13g2_dlhrq_1 write_latch (.Q(write), .D(WE), .GATE(capture_open), .RESET_B(RST_N));
-    (* keep *) sg13g2_dlhrq_1 lowpower_latch (.Q(lowpower), .D(LP), .GATE(capture_open), .RESET_B(RST_N));
+    // A reset in the middle of an access clears the access flop first, and the chain and sense
+    // enable follow a few gate delays later. Until then WE and LP must hold, or a write briefly
+    // decodes as a read and a low-power read switches to the fast enable, and the data latches
+    // open while RST_N is low.
+    logic mode_reset_n, sense_on;
+
+    (* keep *) sg13g2_or3_1 mode_reset (.X(mode_reset_n), .A(RST_N), .B(started), .C(sense_on));
+    (* keep *) sg13g2_dlhrq_1 write_latch (.Q(write), .D(WE), .GATE(capture_open), .RESET_B(mode_reset_n));
+    (* keep *) sg13g2_dlhrq_1 lowpower_latch (.Q(lowpower), .D(LP), .GATE(capture_open),
+                                              .RESET_B(mode_reset_n));
     for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : data_latch
         (* keep *) sg13g2_dlhrq_1 latch (.Q(data[bit_index]), .D(D[bit_index]),
                                          .GATE(data_open), .RESET_B(RST_N));
@@ -86,7 +94,7 @@ module sequencer (
     // A tap of the chain cuts it again, early in a read and later in a write. Every tap is
     // ANDed with the start, so the whole chain clears within a gate delay when the access ends,
     // and the write branch only switches in a write.
-    logic started, reading, pulse_delayed, pulse_end, write_started, write_delayed, write_end;
+    logic reading, pulse_delayed, pulse_end, write_started, write_delayed, write_end;
     logic wordline_cut;
     logic decode_delayed, sense_start;
 
@@ -111,7 +119,7 @@ module sequencer (
     // cell: with the tie cell, whole-macro runs stopped in ngspice as this latch opened, for a
     // reason we did not find. The replica resolves later than a real amplifier with 60 mV,
     // which is the margin, so no delay cell follows it.
-    logic latch_closed, sense_closed, sense_on;
+    logic latch_closed, sense_closed;
 
     (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(reading), .GATE(RESOLVED),
                                              .RESET_B(reading));
