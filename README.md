@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine:
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics with their symbols; the sense amplifier, its replica, sa_bias and vpre_gen schematics are typed out by cells/gen_analog_cells.py, and the symbols by `make symbols` (xschem's make_sym.awk, then cells/order_symbol_pins.py, because xschem takes a cell's port order from its symbol) |
+| cells/ | leaf cells as xschem schematics with their symbols; the sense amplifier, its replica, sa_bias and vpre_gen schematics, and the symbols by `make symbols` (xschem's make_sym.awk, then cells/order_symbol_pins.py, because xschem takes a cell's port order from its symbol) |
 | layout/ | Magic scripts that draw the sense amplifier and the column mux (`make layout`), the project's own check of LU.b and the wide-line spacing rules, and the script that plots the layouts |
 | spice/ | everything above the leaves: row and column decoders, the column slice, the array (typed out by spice/gen_array.py) and the top level pomra |
 | rtl/ | the sequencer in SystemVerilog, its Yosys script and the converter that writes its transistor-level netlist |
