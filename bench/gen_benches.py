@@ -532,10 +532,11 @@ def energy():
         "\n".join("Ctwin_ca%d tca%d 0 15f" % (bit, bit) for bit in range(2)),
         "\n".join("Ctwin_dw%d tdw%d 0 10f" % (bit, bit) for bit in range(4)),
     ]
-    bench.saves += ["i(vseq)", "v(xdut.wl0)", "v(xdut.pre_b)"]
-    # waveforms of the reads of word 0, for the datasheet's plot
-    bench.finals.append("wrdata read_wave.txt v(clk) v(xdut.pre_b) v(xdut.wl0) v(xdut.saef)"
-                        " v(xdut.sael) v(xdut.lat_en) v(xdut.xbit0.dl) v(xdut.xbit0.dlb) v(q0)")
+    bench.saves += ["i(vseq)", "v(xdut.wl0)", "v(xdut.wl1)", "v(xdut.pre_b)"]
+    # waveforms of the reads, for the datasheet's plot
+    bench.finals.append("wrdata read_wave.txt v(clk) v(xdut.pre_b) v(xdut.wl0) v(xdut.wl1)"
+                        " v(xdut.saef) v(xdut.sael) v(xdut.lat_en) v(xdut.xbit0.dl)"
+                        " v(xdut.xbit0.dlb) v(q0)")
     for figure, start, end, count in windows:
         share = figure.replace("read_energy", "sequencer_energy")
         bench.finals += [

@@ -39,6 +39,8 @@ Xprobe_low probe_dl vbnl 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 .option method=gear reltol=1e-3 klu
 .csparam ramp={ramp_ns*1e-9}
 .csparam tstop={tstop}
+* step bound: 1 ns on the fast ramp, 5 ns on the slow one, where nothing moves faster
+.csparam tmax={max(1e-9, ramp_ns*0.5e-12)}
 .csparam v90={0.9*vddp}
 .csparam lowpower={lowpower}
 
@@ -46,7 +48,7 @@ Xprobe_low probe_dl vbnl 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 set num_threads=1
 save v(vddp) v(vpre) @n.xprobe_fast.nsg13_lv_nmos[ids] @n.xprobe_low.nsg13_lv_nmos[ids]
 + @n.xvpre.xm6.nsg13_lv_pmos[vds]
-tran 1n $&tstop
+tran $&tmax $&tstop
 let tail = 1e6*((1-lowpower)*@n.xprobe_fast.nsg13_lv_nmos[ids] + lowpower*@n.xprobe_low.nsg13_lv_nmos[ids])
 let last = length(time) - 1
 let tail_final = tail[last]
