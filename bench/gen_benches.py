@@ -280,6 +280,9 @@ class Bench:
                 lines.append("if differential lt smallest_%s" % mode)
                 lines.append("  let smallest_%s = differential" % mode)
                 lines.append("end")
+                lines.append("if differential gt largest_%s" % mode)
+                lines.append("  let largest_%s = differential" % mode)
+                lines.append("end")
                 if index in skip_access:
                     continue
                 lines.append("let tq_%s = %d" % (name, SENTINEL))
@@ -401,6 +404,8 @@ class Bench:
             "let slowest_lowpower = 0",
             "let smallest_fast = 10",
             "let smallest_lowpower = 10",
+            "let largest_fast = -10",
+            "let largest_lowpower = -10",
             "let margin_fast = 1",
             "let margin_lowpower = 1",
         ]
@@ -417,11 +422,14 @@ def mode_figures(bench):
         "let access_lowpower_ns = slowest_lowpower * 1e9",
         "let bitline_differential_fast_mv = smallest_fast * 1e3",
         "let bitline_differential_lowpower_mv = smallest_lowpower * 1e3",
+        "let largest_differential_fast_mv = largest_fast * 1e3",
+        "let largest_differential_lowpower_mv = largest_lowpower * 1e3",
         "let resolve_margin_fast_ns = margin_fast * 1e9",
         "let resolve_margin_lowpower_ns = margin_lowpower * 1e9",
     ]
     bench.figures += ["access_fast_ns", "access_lowpower_ns", "bitline_differential_fast_mv",
-                      "bitline_differential_lowpower_mv", "resolve_margin_fast_ns",
+                      "bitline_differential_lowpower_mv", "largest_differential_fast_mv",
+                      "largest_differential_lowpower_mv", "resolve_margin_fast_ns",
                       "resolve_margin_lowpower_ns"]
 
 
@@ -436,8 +444,11 @@ def read_back(bench, edge):
     return bench.deck(stop)
 
 
-PATTERN_GROUPS = [("w", False, False, range(16)), ("r", False, False, range(16)),
-                  ("r", True, False, range(16)), ("w", True, True, range(16)),
+# The first fast read is of word 3, in the mux column of the last write, so a read follows a
+# write on the same data lines. Reads alternate odd and even rows, so every Q bit changes.
+FAST_READ_ORDER = [3, 0, 1, 2, 5, 4, 7, 6, 9, 8, 11, 10, 13, 12, 15, 14]
+PATTERN_GROUPS = [("w", False, False, range(16)), ("r", False, False, FAST_READ_ORDER),
+                  ("r", True, False, [*range(1, 16), 0]), ("w", True, True, range(16)),
                   ("r", True, True, [*range(1, 16), 0]), ("r", False, True, [*range(1, 16), 0])]
 
 

@@ -107,7 +107,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
 Changes after the review
 ------------------------
 
-The first circuits changed the plan in the places below. The changes of the self-timed read have not had an independent review of their own, so that review stands in signoff/pending.
+The first circuits changed the plan in the places below. The changes of the self-timed read were reviewed in turn (rows R1 to R10 at the end).
 
 - The sense amplifier's output stage is no longer an inverter whose trip sits at or above the low-power balanced output. It is a PMOS copy of the mirror diode at half its size, loaded by a cascoded sink at a quarter of the tail's size on the same VBN and VBC lines. The stage therefore trips at the balanced output of the mode in use, and the fast-mode systematic offset of 8 to 15 mV, which moved by 1.55 mV at sf for the 100 mV drop, is gone. The sink draws current only while SAE is high and X is low.
 - The output of that stage returns to zero between reads. A local SAE inverter drives an NMOS that clears OUT while SAE is low, and a PMOS in series with the output PMOS's drain disconnects it over the same time. Without this the low-power reads of 0 relied on the sink's 0.25 uA and came too late (note on low-power reads of 0). A read of 1 after a read of 1 now takes Q low at the start of the read until the amplifier resolves.
@@ -201,3 +201,92 @@ The first circuit was reviewed once more from its netlists and measured figures 
      - the main figure fails at slow clocks
      - reads end at the first edge after the latch closes; the bias and regulator idle near 6.6 uA
      - energy bench at 20 MHz, the project's stretch row read_energy_fast_20mhz: 2.700 pJ against 2 pJ, printed only
+
+Review of the changes
+---------------------
+
+The self-timed read and the changes around it (wordline pulse, replica amplifier closing the latches, one tail per mode with its switch at the drain, the X/Y equalizer, the write pulse, the write driver's pre-restore, the VPRE decap, the mode latches' reset) were reviewed from their sources on commit e7b15c4, by a reviewer that had written none of them. It ran short simulations of its own, about 5.5 CPU minutes in all: an amplifier bench (sa_bias and vpre_gen schematics, real amplifiers with floating 30 fF inputs and the replica with both inputs on VPRE), a closed loop of that bench with the sequencer's last gates and the data latches, and the sequencer alone at tt. "Extracted" there means the drawn sense amplifier's extracted netlist and "schematic" the replica, as the whole-macro benches run them. It did not run Monte Carlo, any whole-macro bench or the sequencer at other corners. Times are from SAE at 50%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 22 10 25 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and what it gave
+   * - R1
+     - The replica closes the latches as a drawn amplifier with 75 to 100 mV resolves, not 60 mV
+     - fs, low power: replica 8.74 ns, extracted amplifier with 100 mV 8.74 ns. Closed loop at fs in low-power mode: 104 mV (the pattern's smallest) reads right, 74 mV (104 mV less six offset sigmas) reads a 1 as 0, OUT crossing 0.20 ns after LAT_EN fell. Schematic against schematic the replica matches an amplifier with about 5 mV, so the margin comes from the drawn amplifiers' wiring, not from the skew
+     - a read fails for an amplifier with a large offset, at fs in low-power mode
+     - not built: draw the replica from the amplifier's layout and simulate it extracted, then size its skew (or a delay after RESOLVED) for 60 mV with the drawn wiring. A later close keeps the tails on longer, and the fast read energy stands at 1.98 pJ of 2, so the sequencer's share (about 1.1 pJ) must come down with it. A read_write case with 30 mV in series with one amplifier's input, at ss and fs in both modes, would cover it
+     - signoff/pending (replica_margin); the pattern's resolve margin in low-power mode was 0.02 ns and -0.02 ns at fs in the two halves of a signoff sim before this review, with 0 errors
+   * - R2
+     - A replica whose offset opposes its skew never resolves, and the read never ends
+     - schematic, SAE held high: fs fast, no RESOLVED within 12 ns at -40 mV; fs low power, none within 30 ns at -30 mV; ss low power, none at -25 mV. The replica's offset sigma is about 4.6 mV by the offset equation, so this is five to six sigma
+     - READY stays low until reset, on a rare die
+     - not built: a timeout that ends the read after a number of clock edges (the plan's LP_WAIT counter), or RESOLVED ORed with a long tap of the chain
+     - signoff/pending (read_timeout)
+   * - R3
+     - Only the smallest bitline differential is checked
+     - the plan asks for under about 300 mV at the fastest corner; the crossing run gave a smallest of 268.8 mV at ff 1.08 V 70 C with the highest resistors, and the largest was not printed
+     - the differential at ff could exceed its budget unseen, which costs energy and VPRE ripple
+     - the pattern bench now also prints the largest differential in each mode
+     - pattern bench, largest_differential_fast_mv and largest_differential_lowpower_mv at every corner, printed with no row (README)
+   * - R4
+     - The first read of each half is not timed
+     - the first read after the writes, which is the slowest (its latch closed 4.75 ns after the edge at ss), leaves some Q bits where reset left them, so the bench takes no access time from it
+     - access figures may miss the slowest read
+     - not built: read a word of the other parity first, so that every Q bit of the first timed read changes
+     - signoff/pending (first_read_timing)
+   * - R5
+     - The resolve margin cannot tell a pass from a fail
+     - it runs from Q crossing half VDDP to LAT_EN falling, and was -0.02 ns at fs in a run with 0 errors
+     - a misleading figure
+     - it is printed for information only and no longer named a margin in the README; an input-referred margin belongs with R1
+     - README and datasheet wording
+   * - R6
+     - The write pulse is not measured against the cell's flip time
+     - tt: WL_EN high 0.69 ns and WDE 0.64 ns in a write; the plan quoted 2.5 ns for the first write driver at sf 1.08 V 70 C
+     - a write could fail at sf with a weak cell
+     - not built: a bench at sf 70 C timing the cell's flip against the WDE window, with the cell's pull-up skewed by three sigma
+     - the pattern writes correctly at sf (0 errors); signoff/pending (write_margin)
+   * - R7
+     - No read follows a write on the same data lines
+     - every read after a write in the pattern and the read_write bench used another mux column, while a write leaves its data lines and bitline at full swing
+     - untested case
+     - the pattern's first fast read is now of word 3, in the mux column of the last write
+     - pattern bench, first half, every corner (CI)
+   * - R8
+     - VPRE and the unselected bitlines leave their budgets
+     - VPRE departs by up to 145 mV (ff), against about 20 mV of spare window on each side; an unselected bitline swings 668 mV at tt
+     - offset and speed in bursts lie outside what was characterised
+     - as in the note on VPRE in bursts; not met
+     - signoff/pending (vpre_error, vpre_error_inverse)
+   * - R9
+     - Read energy has 1% of headroom with the replica still a schematic
+     - 1.982 pJ at tt; a drawn replica adds its wiring, perhaps 0.045 pJ by the note on read energy (the reviewer's estimate, not a run)
+     - the main figure may fail once the replica is drawn
+     - comes with R1
+     - energy bench: 1.980 pJ at tt (signoff sim of commit 487b3c3)
+   * - R10
+     - Documents behind the design
+     - the plan still lists the LP_WAIT counter and the switch at the tail's source; the sequencer's comment called 60 mV the margin; the README said a fast read always takes 2 cycles; Q changes when LAT_EN opens, 0.2 ns before SAEF rises; no hold time was stated for the request inputs
+     - documentation
+     - the sequencer's comment and the README and datasheet corrected; the plan is a shared document and is left as it is
+     - README, datasheet
+   * - R11
+     - SAEL rose before the wordline fell
+     - the model's column run (sequencer gates driving the real wordline and SAE loads): SAEL 12 to 72 ps before the wordline fell at tt, ss, ff and sf, and 41 ps after at fs; the fast path was about 100 ps slower
+     - the plan's order broken in low-power reads; the cell still pulls its bitline for those picoseconds while the slow amplifier starts
+     - SAEL now comes from the same gate as SAEF (a NOR with an inverted mode input), so both enables rise together after the wordline has fallen
+     - logic bench (0 failures); the model's column run at the next CI; signoff/pending (sae_before_wordline) until a run shows the order at every corner
+   * - R12
+     - The whole-macro benches' 0.1 ns step does not resolve the wordline pulse
+     - the model's column deck at tt: 212 mV of differential at SAE with a 5 or 10 ps step, 244 mV at 0.1 ns (gear)
+     - the pattern's bitline differentials may read high by up to about 15%
+     - none in the whole-macro benches, where a finer step costs CPU time beyond the budget; the model's column run gives the differential with a fine step at every corner, and the datasheet quotes both
+     - model bench, bitline_differential_fast_mv and bitline_differential_lowpower_mv at every corner (CI)
+

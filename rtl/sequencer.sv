@@ -117,8 +117,9 @@ module sequencer (
     // does, so it sets a latch that holds until the read's chain clears. The latch takes
     // reading, which is high whenever it may open, rather than a constant 1 from the kit's tie
     // cell: with the tie cell, whole-macro runs stopped in ngspice as this latch opened, for a
-    // reason we did not find. The replica resolves later than a real amplifier with 60 mV,
-    // which is the margin, so no delay cell follows it.
+    // reason we did not find. No delay cell follows the replica. Its skew was sized for it to
+    // resolve after an amplifier with 60 mV, but against the drawn amplifiers it resolves with
+    // one that sees 75 to 100 mV (Design review, row R1), and it has no timeout.
     logic latch_closed, sense_closed;
 
     (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(reading), .GATE(RESOLVED),
@@ -129,8 +130,14 @@ module sequencer (
     (* keep *) sg13g2_nor2b_1 latch_gate (.Y(LAT_EN), .A(latch_closed), .B_N(sense_start));
     (* keep *) sg13g2_buf_1 sense_hold (.X(sense_closed), .A(latch_closed));
     (* keep *) sg13g2_nor2b_1 sense_gate (.Y(sense_on), .A(sense_closed), .B_N(sense_start));
+    // Both enables go through the same gate from sense_on, so SAEL rises as late as SAEF. With
+    // an AND gate SAEL was about 0.1 ns earlier and rose before the wordline fell at four
+    // corners.
+    logic fast_mode;
+
+    (* keep *) sg13g2_inv_1 mode_invert (.Y(fast_mode), .A(lowpower));
     (* keep *) sg13g2_nor2b_2 fast_enable (.Y(SAEF), .A(lowpower), .B_N(sense_on));
-    (* keep *) sg13g2_and2_2 lowpower_enable (.X(SAEL), .A(lowpower), .B(sense_on));
+    (* keep *) sg13g2_nor2b_2 lowpower_enable (.Y(SAEL), .A(fast_mode), .B_N(sense_on));
 
     (* keep *) sg13g2_and2_1 write_gate (.X(WDE), .A(write), .B(WL_EN));
 

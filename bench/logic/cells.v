@@ -19,14 +19,6 @@ module sg13g2_and2_1 (output X, input A, B);
     endspecify
 endmodule
 
-module sg13g2_and2_2 (output X, input A, B);
-    and (X, A, B);
-    specify
-        (A => X) = (0.118, 0.108);  // 0.0966 ns, 0.001 pF
-        (B => X) = (0.120, 0.114);  // 0.0966 ns, 0.001 pF
-    endspecify
-endmodule
-
 module sg13g2_or3_1 (output X, input A, B, C);
     or (X, A, B, C);
     specify
@@ -40,6 +32,13 @@ module sg13g2_buf_1 (output X, input A);
     buf (X, A);
     specify
         (A => X) = (0.083, 0.085);  // 0.0966 ns, 0.001 pF
+    endspecify
+endmodule
+
+module sg13g2_inv_1 (output Y, input A);
+    not (Y, A);
+    specify
+        (A => Y) = (0.040, 0.040);  // 0.0966 ns, 0.001 pF
     endspecify
 endmodule
 

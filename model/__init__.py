@@ -1,0 +1,1 @@
+# Offset, noise and read-failure model of the Pomra sense amplifier
