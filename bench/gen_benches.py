@@ -468,6 +468,10 @@ def pattern(second=False):
     title = ("Pomra pattern, inverse: the inverse written and read, low-power then fast" if second
              else "Pomra pattern: checkerboard written and read, fast then low-power")
     bench = Bench(title, Clock([PERIOD] * 200), contents)
+    # Twice the default relative tolerance takes a sixth fewer Newton iterations on the pattern's
+    # first 150 ns at tt (8,474 against 10,229), which the CI's CPU budget needs. The energy bench
+    # keeps the default, since its figure sits close to its limit.
+    bench.options = bench.options.replace("reltol=1e-3", "reltol=2e-3")
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     edge = 6
     # the inverse is read from word 1 on, so every read flips every Q bit

@@ -282,7 +282,7 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
      - the model's column run (sequencer gates driving the real wordline and SAE loads): SAEL 12 to 72 ps before the wordline fell at tt, ss, ff and sf, and 41 ps after at fs; the fast path was about 100 ps slower
      - the plan's order broken in low-power reads; the cell still pulls its bitline for those picoseconds while the slow amplifier starts
      - SAEL now comes from the same gate as SAEF (a NOR with an inverted mode input), so both enables rise together after the wordline has fallen
-     - logic bench (0 failures); the model's column run at the next CI; signoff/pending (sae_before_wordline) until a run shows the order at every corner
+     - logic bench (0 failures); project rows sae_after_wordline_fast and sae_after_wordline_lowpower on the model's column run, at least 0 ns at every corner; signoff sim at ss: SAEL 0.12 ns after the wordline fell, where it was 0.025 ns before it
    * - R12
      - The whole-macro benches' 0.1 ns step does not resolve the wordline pulse
      - the model's column deck at tt: 212 mV of differential at SAE with a 5 or 10 ps step, 244 mV at 0.1 ns (gear)

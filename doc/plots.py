@@ -72,7 +72,7 @@ def offset_histograms(run):
 
     model = {}
     for corner in CORNERS:
-        values = figures_in(run / "spec" / "model" / corner / "run.log")
+        values = figures_in(run / "spec" / "model" / corner / "command.log")
         model[(corner, False)] = values["offset_sigma_fast_mv"]
         model[(corner, True)] = values["offset_sigma_lowpower_mv"]
 

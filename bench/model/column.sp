@@ -32,7 +32,8 @@ Xdecode_tap sense_start decode_delayed reading vddp 0 sg13g2_and2_1
 Xlatch_gate lat_en low sense_start vddp 0 sg13g2_nor2b_1
 Xsense_gate sense_on low sense_start vddp 0 sg13g2_nor2b_1
 Xfast_enable saef lowpower sense_on vddp 0 sg13g2_nor2b_2
-Xlowpower_enable sael lowpower sense_on vddp 0 sg13g2_and2_2
+Xmode_invert fast_mode lowpower vddp 0 sg13g2_inv_1
+Xlowpower_enable sael fast_mode sense_on vddp 0 sg13g2_nor2b_2
 Cwire_saef saef 0 30f
 Cwire_sael sael 0 30f
 

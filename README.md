@@ -72,31 +72,13 @@ CPU minutes of each bench in that run (one ngspice thread a run, eight cores; ea
 
 The whole of .ci/run took 244 CPU minutes and 40 minutes of wall time, over the budget of 160 CPU minutes. On two cores it would take about two hours.
 
-## Ports
+## Ports and timing
 
-| port | direction | function |
-|---|---|---|
-| CLK | in | clock, 200 MHz at most; an access starts at a rising edge |
-| RST_N | in | asynchronous reset, active low; held low through wake |
-| CE | in | access request, sampled at a rising edge while READY is high |
-| WE | in | 1 for a write, 0 for a read |
-| LP | in | 1 selects low-power sensing (1 uA tails instead of 10 uA); latched with the request |
-| A[5:0] | in | A[5:2] selects the row, A[1:0] the column of the 4:1 mux |
-| D[3:0] | in | write data |
-| Q[3:0] | out | read data, valid from the access time until the next read's sense enable; not held through sleep |
-| READY | out | high while a new request can be accepted |
-| SLEEP | in | 1 turns the periphery supply off; the array keeps its data |
-| VDD, VSS | supply | VDD stays on |
-
-A, WE, D and LP are held in latches that are open while CLK is low and READY is high, so they must be valid before the rising edge that captures the request and held until just after it. At that edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read it falls again after one more delay cell, and sense enable rises a buffer and three gates after that. The data latches are transparent while sense enable is high, and they close when the replica amplifier has resolved. The read ends at the first rising edge after that, and READY is high for the next cycle, in which the bitlines finish their precharge. A fast read or a write therefore takes 2 cycles at 200 MHz. A low-power read takes 3 in a burst, and up to 5 after a long idle, because its 1 uA tail must first pull down the cascode and pair sources that float up while the amplifier is off. A write keeps its wordline up for a longer tap of the same chain, and its data lines are pulled back towards VPRE by a pre-restore device from VDDP before the precharge takes over.
-
-The sense amplifiers' outputs return to zero between reads, so a bit that reads 1 twice in a row dips low from the second read's sense enable until the amplifier resolves, about 1 ns in fast mode and 2 to 4 ns in low-power mode. Q is valid at the access time after the capturing edge at any clock period.
-
-To wake from sleep, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N. READY rises on the second clock edge after that.
+The datasheet in doc/ gives the ports, the timing of reads and writes, the operating modes and the full results table with plots. In short: a request (CE, WE, A, D, LP) is taken at a rising edge of CLK while READY is high, a fast read or a write takes 2 cycles at 200 MHz and a low-power read 3, and a read after writes or a mode change can take one or two cycles more. Wait for READY before each request. To wake from sleep, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N.
 
 ## Using it
 
-The tools are the ones installed on the project's build machine: xschem, ngspice, Magic, KLayout's Python module, Yosys (with its built-in read_slang), Python 3 and `signoff`, the sign-off command that the project needs. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The tools are the ones installed on the project's build machine: xschem, ngspice, Magic, KLayout and its Python module, Yosys (with its built-in read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts ($FLOW_HOME), Python 3 and `signoff`, the sign-off command that the project needs. The datasheet's plots need matplotlib (`pip install matplotlib`), and CI does not draw them. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -111,11 +93,13 @@ Two commands do all the set-up on a fresh machine:
 
 | folder | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics with their symbols; the sense amplifier, its replica, sa_bias and vpre_gen schematics, and the symbols by `make symbols` (xschem's make_sym.awk, then cells/order_symbol_pins.py, because xschem takes a cell's port order from its symbol) |
+| cells/ | leaf cells as xschem schematics with their symbols; the symbols were made by `make symbols` (xschem's make_sym.awk, then cells/order_symbol_pins.py, because xschem takes a cell's port order from its symbol) |
 | layout/ | Magic scripts that draw the sense amplifier and the column mux (`make layout`), the project's own check of LU.b and the wide-line spacing rules, and the script that plots the layouts |
 | spice/ | everything above the leaves: row and column decoders, the column slice, the array (typed out by spice/gen_array.py) and the top level pomra |
 | rtl/ | the sequencer in SystemVerilog, its Yosys script and the converter that writes its transistor-level netlist |
-| bench/ | ngspice testbenches; the whole-macro benches are typed out by bench/gen_benches.py; bench/crossings.toml holds the crossing corners |
+| bench/ | ngspice testbenches; the whole-macro benches are typed out by bench/gen_benches.py; bench/crossings.toml holds the crossing corners; bench/logic/ the sequencer's Icarus bench and reset test; bench/model/ the offset model's decks |
+| model/ | the offset model: the offset equation with gm and V_OV from block runs, the bitline differential, the .noise estimate and the read failure rate (`python3 -m model.run_model`, run by signoff as the bench model) |
+| flow/ | the sequencer through the stock ORFS flow on ihp-sg13g2 (`bash flow/run.sh`, the bench flow) |
 | signoff/ | the configurations (pomra of kind models, sense_amp and column_mux of kind analog), the copy of the locked limits, and the pending list |
-| doc/ | the design review table, the crossings table, layout plots and notes on design failures |
+| doc/ | the datasheet and its plots (doc/plots.py), the design review table, the crossings table, layout plots and notes on design failures |
 | tests/ | unit tests of the scripts, and the planted faults as patches |
