@@ -239,8 +239,8 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
      - The first read of each half is not timed
      - the first read after the writes, which is the slowest (its latch closed 4.75 ns after the edge at ss), leaves some Q bits where reset left them, so the bench takes no access time from it
      - access figures may miss the slowest read
-     - not built: read a word of the other parity first, so that every Q bit of the first timed read changes
-     - signoff/pending (first_read_timing)
+     - each half of the pattern now opens with a read of a word outside the pattern that holds the complement of the first read after the writes, so that read changes every Q bit and is timed
+     - pattern bench, both halves, every corner (CI); signoff sim of the first half at ss: 0 errors, fast access 3.85 ns, where it was 3.71 ns without the slowest read
    * - R5
      - The resolve margin cannot tell a pass from a fail
      - it runs from Q crossing half VDDP to LAT_EN falling, and was -0.02 ns at fs in a run with 0 errors
