@@ -460,30 +460,16 @@ def pattern(second=False):
     fast. Every other cell is preset at random and must keep its value, and each addressed word
     starts opposite to its first write. In the first run LP rises just after the edge that
     accepts the last fast read, which must stay a fast read.
-
-    Each run opens with a read of a word outside the pattern that holds the complement of the
-    first read after the writes, so that read, the slowest of the run, changes every Q bit and
-    is timed.
     """
     contents = random_contents(seed=5)
     words = [(row, row & 3) for row in range(ROWS)]
     for row, column in words:
         store(contents, row, column, checkerboard(row) ^ (0 if second else 0xF))
-    first = PATTERN_GROUPS[4][3][0] if second else PATTERN_GROUPS[1][3][0]
-    first_data = checkerboard(first, inverse=second)
-    lead = (first, (first + 1) & 3)
-    store(contents, *lead, first_data ^ 0xF)
     title = ("Pomra pattern, inverse: the inverse written and read, low-power then fast" if second
              else "Pomra pattern: checkerboard written and read, fast then low-power")
     bench = Bench(title, Clock([PERIOD] * 200), contents)
-    # Twice the default relative tolerance takes a sixth fewer Newton iterations on the pattern's
-    # first 150 ns at tt (8,474 against 10,229), which the CI's CPU budget needs. The energy bench
-    # keeps the default, since its figure sits close to its limit.
-    bench.options = bench.options.replace("reltol=1e-3", "reltol=2e-3")
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     edge = 6
-    op = bench.request("r", *lead, 0, second, edge)
-    edge += op.cycles
     # the inverse is read from word 1 on, so every read flips every Q bit
     groups = PATTERN_GROUPS[3:] if second else PATTERN_GROUPS[:3]
     for group, (kind, lowpower, inverse, order) in enumerate(groups):

@@ -239,8 +239,8 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
      - The first read of each half is not timed
      - the first read after the writes, which is the slowest (its latch closed 4.75 ns after the edge at ss), leaves some Q bits where reset left them, so the bench takes no access time from it
      - access figures may miss the slowest read
-     - each half of the pattern now opens with a read of a word outside the pattern that holds the complement of the first read after the writes, so that read changes every Q bit and is timed
-     - pattern bench, both halves, every corner (CI); signoff sim of the first half at ss: 0 errors, fast access 3.85 ns, where it was 3.71 ns without the slowest read
+     - not in: a lead read of a word outside the pattern that holds the complement of the first read after the writes makes that read change every Q bit. signoff sim at reltol 2e-3 gave 0 errors and timed it (fast 3.85 ns at ss, where 3.71 ns was the slowest timed read; low power 7.95 ns at fs), but in the CI run of commit 770b75f, with the pattern at reltol 2e-3, both ff runs stopped in ngspice at the sleep controller's internal node, and the pattern went back to the decks of the CI run that passed
+     - signoff/pending (first_read_timing)
    * - R5
      - The resolve margin cannot tell a pass from a fail
      - it runs from Q crossing half VDDP to LAT_EN falling, and was -0.02 ns at fs in a run with 0 errors

@@ -8,7 +8,7 @@ What was measured on that window, each against the same deck:
 
 | change | CPU time | taken |
 |---|---|---|
-| reltol 2e-3 instead of 1e-3 | -15% (8,474 iterations) | pattern only |
+| reltol 2e-3 instead of 1e-3 | -15% (8,474 iterations) | no: ten signoff sim runs went through, but in the next CI run (commit 770b75f, with a lead read added to each half) both ff runs stopped with "timestep too small" at the sleep controller's internal node |
 | method=trap | -12% | no: a pattern run stopped at 156 ns with trap before |
 | no rshunt | none | no |
 | bypass on or off | none (OSDI devices) | no |
