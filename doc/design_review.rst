@@ -270,7 +270,7 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
      - 1.982 pJ at tt; a drawn replica adds its wiring, perhaps 0.045 pJ by the note on read energy (the reviewer's estimate, not a run)
      - the main figure may fail once the replica is drawn
      - comes with R1
-     - energy bench: 1.980 pJ at tt (signoff sim of commit 487b3c3)
+     - energy bench: 1.994 pJ at tt (CI run of commit 55e0d40), after SAEL moved to a NOR gate
    * - R10
      - Documents behind the design
      - the plan still lists the LP_WAIT counter and the switch at the tail's source; the sequencer's comment called 60 mV the margin; the README said a fast read always takes 2 cycles; Q changes when LAT_EN opens, 0.2 ns before SAEF rises; no hold time was stated for the request inputs

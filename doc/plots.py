@@ -142,14 +142,14 @@ def per_corner(run):
         (axes[2], "VPRE departure (mV)", [("vpre_error", "first half"),
                                           ("vpre_error_inverse", "second half")]),
     ]
+    axes[0].axhline(6.0, color="grey", linestyle="--", linewidth=0.8, label="fast limit")
+    axes[2].axhline(50.0, color="grey", linestyle="--", linewidth=0.8, label="project limit")
     for axis, label, series in plots:
         for row, name in series:
             axis.plot(positions, need(rows, row), "o-", label=name)
         axis.set_xticks(list(positions), CORNERS)
         axis.set_ylabel(label)
         axis.legend(fontsize=7)
-    axes[0].axhline(6.0, color="grey", linestyle="--", linewidth=0.8)
-    axes[2].axhline(50.0, color="grey", linestyle="--", linewidth=0.8)
     figure.suptitle("Pattern bench at each corner", fontsize=10)
     save(figure, "corners.png")
 

@@ -27,50 +27,55 @@ Reads are self-timed. The wordline is a short pulse cut by a tap of a delay chai
 
 ## Results
 
-Every figure below comes from the CI run of commit 645e68f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pomra.toml`), at the five corners of the lock (tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C, fs 1.08 V 0 C), with the worst corner named. The leaf cells are simulated from their schematics with estimated wire loads, except the drawn sense amplifier and column mux, which are simulated from their extracted layouts. That run ended SIGNOFF FAIL: besides the rows below that stand in signoff/pending, the slow-clock read stopped in ngspice at ff, and the mirror fault gave the same offset in every sample at ss. The next commit put the slow-clock read's reads on a 0.1 ns step grid and made the offset bench report a failing amplifier's distance from its trip, and `signoff sim` of those benches then gave the figures marked so; the whole CI was not run again on it.
+Every figure below comes from the CI run of commit 55e0d40 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on each configuration), at the five corners of the lock (tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C, fs 1.08 V 0 C), with the worst corner named. "Schematic" means the leaf cells from their schematics with estimated wire loads and the drawn sense amplifier and column mux from their extracted layouts; "model" is the offset model. That run ended SIGNOFF OPEN for pomra, with only the VPRE rows failing, which stand in signoff/pending, and SIGNOFF PASS for sense_amp and column_mux. The datasheet in doc/ has the same figures with more detail and plots.
 
-| row | limit | figure | worst corner | status |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 | tt | met |
-| function_corners | 0 errors | 0 at tt, ff, sf, fs; 5 at ss (first half of the pattern) | ss | not met, in signoff/pending |
-| function_inverse_corners (own row) | 0 errors | 0 | every corner | met |
-| access_fast | 6 ns | 3.61 ns where every request was accepted; 23.6 ns at ss in the first half, a refused request | ss | not met, in signoff/pending |
-| access_fast_stretch | 4 ns (stretch) | 3.61 ns (ss, second half) | ss | stretch, printed only |
-| access_lowpower | 25 ns | 7.39 ns | ss | met |
-| read_energy_fast | 2 pJ | 1.982 pJ (sequencer 1.092 pJ) | tt | met |
-| read_energy_fast_20mhz (own stretch row) | 2 pJ | 2.700 pJ | tt | stretch, printed only |
-| offset_sigma_fast | 8 mV | 5.02 mV, 100 samples | sf | met, amplifier extracted |
-| offset_sigma_lowpower | 8 mV | 5.05 mV, 100 samples | ss | met, amplifier extracted |
-| bitline_differential_fast, goal of six sigmas | 30 mV | 107.8 mV where every request was accepted (22 sigmas) | fs | goal not met at ss, in signoff/pending |
-| bitline_differential_lowpower, goal of six sigmas | 30 mV | 103.8 mV (21 sigmas) | fs | met |
-| offset_shift_cm | 1 mV | 0.220 mV | sf, fast | met |
-| standby_current | 1 uA | 0.337 uA | ff | met |
-| standby_retention | 0 errors | 0 | ff | met |
-| wake_retention_corners (own row) | 0 errors | 0 | every corner | met |
-| vpre_phase_margin | 45 deg | 49.4 deg | fs | met |
-| bias_startup | 1000 ns | 920 ns | ff, 10 us ramp | met |
-| bias_startup_lowpower (own row) | 1000 ns | 930 ns | ff, 10 us ramp | met |
-| startup tail and VPRE bounds (own rows) | see signoff/pomra.toml | fast tail 9.4 to 14.9 uA, low-power tail 1.15 to 2.15 uA, VPRE 0.77 V or more and 203 mV or more below VDDP | | met |
-| vpre_error (own row, both halves) | 50 mV | 133 mV | ff | not met, in signoff/pending |
-| slow_clock_read (own row) | 0 errors | 0 (`signoff sim`, commit after 645e68f) | ff | met |
-| slow_clock_access (own row) | 6 ns | 2.12 ns (`signoff sim`, commit after 645e68f) | ff | met |
-| model, logic and flow rows | as locked | no figure | | not built, in signoff/pending |
+| row | limit | figure | worst corner | from | status |
+|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 | tt | schematic | met |
+| function_corners, function_inverse_corners (own) | 0 errors | 0 in both halves of the pattern | every corner | schematic | met |
+| access_fast (and its inverse, own) | 6 ns | 3.66 ns (3.63 ns) | ss | schematic | met |
+| access_fast_stretch | 4 ns (stretch) | 3.66 ns | ss | schematic | met |
+| access_lowpower (and its inverse, own) | 25 ns | 7.37 ns (7.47 ns) | ss | schematic | met |
+| read_energy_fast | 2 pJ | 1.994 pJ (sequencer 1.110 pJ) | tt | schematic | met |
+| read_energy_fast_20mhz (own) | 2 pJ (stretch) | 2.707 pJ | tt | schematic | stretch, not met |
+| offset_sigma_fast | 8 mV | 5.02 mV, 100 samples | sf | schematic, amplifier extracted | met |
+| offset_sigma_lowpower | 8 mV | 5.05 mV, 100 samples | ss | schematic, amplifier extracted | met |
+| bitline_differential_fast, six-sigma goal | 6 sigmas | 128.0 mV, 25 sigmas | ss | schematic | met |
+| bitline_differential_lowpower, six-sigma goal | 6 sigmas | 128.9 mV, 25 sigmas | ss (second half) | schematic | met |
+| offset_shift_cm | 1 mV | 0.220 mV | sf, fast | schematic, amplifier extracted | met |
+| standby_current | 1 uA | 0.337 uA | ff | schematic | met |
+| standby_retention, wake_retention_corners (own) | 0 errors | 0 | ff; every corner | schematic | met |
+| vpre_phase_margin | 45 deg | 49.4 deg | fs | schematic | met |
+| bias_startup (and low power, own) | 1000 ns | 918 ns (928 ns) | ff, 10 us ramp | schematic | met |
+| start-up bounds on the tail currents and VPRE (own) | see signoff/pomra.toml | fast tail 9.4 to 14.9 uA, low-power tail 1.15 to 2.15 uA, VPRE at least 0.77 V and 203 mV under VDDP | | schematic | met |
+| sae_after_wordline_fast, _lowpower (own) | 0 ns | 0.036 ns, 0.008 ns | sf | schematic | met |
+| slow_clock_read, slow_clock_access (own) | 0 errors, 6 ns | 0, 2.17 ns | ff | schematic | met |
+| vpre_error (own, both halves) | 50 mV | 133 mV | ff | schematic | not met, in signoff/pending |
+| model_offset_sigma_fast, _lowpower | 8 mV (stretch) | 4.80 mV, 4.86 mV | sf, ss | model | met |
+| model against transistors (goals) | 20% | 4.5% fast, 3.8% low power | | model | met |
+| logic_bench_failures, logic_reset_unknowns | 0 | 0, 0 | | Icarus, synthesised netlist | met |
+| flow rows | 0 violations, 0 ns slack, 5 ns, 5% | 0, setup 0.200 ns, hold 0.048 ns, 5 ns, 5% | slow and fast | OpenROAD flow | met |
 
-Other figures of the same run: access_fast 2.14 ns at ff and 2.65 ns at tt; access_lowpower 4.27 ns at ff; the tail lines depart from their levels by at most 18 mV (fast) and 23 mV (low power), both at ff; the resolve margin, from the last Q bit settling to the latch closing, is at least 0.27 ns in fast mode and 0.03 ns in low-power mode (both fs); an unselected bitline swings by 668 mV in a fast read at tt. Both drawn blocks pass the kit's DRC and match their schematics (signoff/sense_amp.toml and signoff/column_mux.toml, SIGNOFF PASS); the sense amplifier resolves 50 mV in 2.31 ns at worst (ff), the mux's on-resistance is 2.98 kOhm at worst (ss).
+Other figures of the same run: the largest bitline differential at sense enable is 375 mV (ff), above the plan's "about 300 mV"; an unselected bitline swings by 697 mV in a fast read at tt; the tail lines depart from their levels by at most 18 mV (fast) and 22 mV (low power), both at ff. The pattern's "resolve margin", from the last Q bit crossing half VDDP to LAT_EN falling, is printed for information only: it was -0.12 ns at fs in low-power mode in a half with 0 errors, and the review of the changes shows why it is not an input-referred margin (design review, rows R1 and R5). Both drawn blocks pass the kit's DRC and match their schematics (signoff/sense_amp.toml and signoff/column_mux.toml).
 
-CPU minutes of each bench in that run (one ngspice thread a run, eight cores; each run's CPU time sampled every 3 s, so runs of a few seconds are counted only in the total):
+CPU minutes of each bench in that run (one ngspice thread a run, eight runs sharing eight cores; each run's CPU time sampled every 3 s):
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| pattern (first half) | 5 | 16.9 | 80.0 |
-| pattern_inverse | 5 | 16.4 | 78.0 |
-| energy | 1 | 12.0 | 12.0 |
-| standby and wake | 5 | 5.0 | 23.3 |
-| startup | 30 | 0.6 | 9.4 |
-| slow_read | 1 | 1.4 | 1.4 |
-| offset, cm_shift, vpre_loop, the faults' reruns, builds and unit tests | about 2,000 | under 0.2 | about 40 |
+| pattern (first half) | 5 | 15.6 | 70.5 |
+| pattern_inverse | 5 | 15.2 | 72.5 |
+| standby and wake | 5 | 3.2 | 15.0 |
+| energy | 1 | 11.3 | 11.3 |
+| slow_read | 1 | 2.8 | 2.8 |
+| startup | 20 | 0.1 | 1.7 |
+| offset | 1,000 | under 0.1 | about 16 (wall-time sum) |
+| offset under the two mirror faults | 1,000 | under 0.1 | about 47 (wall-time sum) |
+| model, clean and under the mirror fault | 10 | under 1 | about 5 (wall-time sum) |
+| flow, logic, cm_shift, vpre_loop and the other faults | 24 | 0.9 | about 2 (wall-time sum) |
 
-The whole of .ci/run took 244 CPU minutes and 40 minutes of wall time, over the budget of 160 CPU minutes. On two cores it would take about two hours.
+Runs of a few seconds escape the 3 s sampling, so those rows give the sum of each run's wall time from its folder instead, which overstates CPU time where runs share cores. Builds, unit tests and the sense_amp and column_mux configurations take the rest.
+
+The whole of .ci/run took 219 CPU minutes and 45 minutes of wall time on eight cores, over the budget of 160 CPU minutes (note on CI's CPU time). On two cores it would need about 110 minutes, close to CI's 120-minute limit.
 
 ## Ports and timing
 
