@@ -64,7 +64,7 @@ LAT_EN   _________/‾‾\___________________________/‾‾\
 Q        ===========X   data (access time after edge 0)
 ```
 
-At the capturing edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read the wordline falls again after one more delay cell, when the selected cells have parted the bitlines by 100 to 300 mV. Sense enable follows about one decoder delay later, and the data latches are transparent while it is high. A fifth amplifier with a skewed pair sits on the same enables and bias lines, and when it has resolved, the latches close, sense enable falls and precharge resumes. The read ends at the first rising edge after that, and READY is high for the next cycle. A fast read takes 2 cycles at 200 MHz, and a low-power read 3. A read whose tail has idled since the last read in its mode, after writes or a mode change, is slower and can take one cycle more (fast) or two more (low power) at ss, because its tail and cascode start from sources that floated up. Always wait for READY before the next request.
+At the capturing edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read the wordline falls again after one more delay cell, when the selected cells have parted the bitlines by about 130 to 370 mV (pattern bench, every corner). Sense enable follows about one decoder delay later, and the data latches are transparent while it is high. A fifth amplifier with a skewed pair sits on the same enables and bias lines, and when it has resolved, the latches close, sense enable falls and precharge resumes. The read ends at the first rising edge after that, and READY is high for the next cycle. A fast read takes 2 cycles at 200 MHz, and a low-power read 3. A read whose tail has idled since the last read in its mode, after writes or a mode change, is slower and can take one cycle more (fast) or two more (low power) at ss, because its tail and cascode start from sources that floated up. Always wait for READY before the next request.
 
 A write keeps its wordline up for a longer tap of the same chain while the write driver pulls one data line of each bit to VSS. A pre-restore device then lifts the data lines back towards VPRE before the precharge takes over. A write takes 2 cycles.
 
@@ -83,7 +83,7 @@ Q changes when the next read's LAT_EN rises, about 0.2 ns before its sense enabl
 
 LP is taken with the request, so a change that arrives just after a capturing edge applies from the next access. Each mode has its own static tail line, so the first read after a mode change needs no settling time beyond the cold-read cycle above.
 
-To enter sleep, wait for READY, then raise SLEEP. To wake, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N. The clock may run or be held low through sleep and wake.
+To enter sleep, wait for READY, then raise SLEEP. To wake, hold RST_N low, lower SLEEP, wait 1 us, then raise RST_N. Hold the clock low through sleep and wake, as the wake bench does; a running clock there was not simulated with this circuit.
 
 ## Results
 
