@@ -116,7 +116,7 @@ The first circuits changed the plan in the places below. The changes of the self
 - The pair is 4/0.5 um (two fingers) and the mirror 4/0.25 um (two fingers). The wider mirror lowers V_SG3 by about 100 mV, which recentres the window, and VPRE rose with it (0.92 V at tt, 0.81 V at ss).
 - The sequencer captures its request, LP included, in latches that are open while CLK is low and READY is high, so RA and CA reach the decoders before the capturing edge. Since the self-timed read, WL_EN is a pulse from taps of a delay chain, sense enable follows its cut, and a replica amplifier closes the data latches (rows C1 and S1). The sequencer uses no tie cell, because the kit's tie cell stalled ngspice when a latch opened onto it.
 - In the first circuit the wordline stayed high until LAT_EN fell (row 14), so the bitlines swung fully in every read. The self-timed read ends that (row C1).
-- The precharge devices are 0.8 um and the equalizer 0.4 um, because the higher VPRE gives them more gate drive and PRE_B was one of the larger energy items.
+- The precharge devices are 0.5 um and the equalizer 0.3 um, because the higher VPRE gives them more gate drive, a self-timed read leaves only a few hundred millivolts to restore, and PRE_B was one of the larger energy items.
 - The header is 800 um, twice the plan's width, with its gate inverter twice as wide. Behind the 400 um header VDDP dipped at each sense edge, and the whole-macro runs at ss and sf stopped there (note on testbench failures).
 - The cell leakage measured at ff did not call for the array footer, so the array runs from VSS and the footer was not built.
 
