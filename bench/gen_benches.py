@@ -39,6 +39,12 @@ FAST_COLD_READ_CYCLES = 3
 LOWPOWER_READ_CYCLES = 3
 LOWPOWER_COLD_READ_CYCLES = 5
 
+
+def read_cycles(lowpower, cold):
+    if lowpower:
+        return LOWPOWER_COLD_READ_CYCLES if cold else LOWPOWER_READ_CYCLES
+    return FAST_COLD_READ_CYCLES if cold else FAST_READ_CYCLES
+
 INCLUDES = """\
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/rtl/sequencer.spice
@@ -205,10 +211,7 @@ class Bench:
         if kind == "r":
             last = self.ops[-1] if self.ops else None
             cold = last is None or last.kind != "r" or last.lowpower != lowpower
-            if lowpower:
-                op.length = LOWPOWER_COLD_READ_CYCLES if cold else LOWPOWER_READ_CYCLES
-            else:
-                op.length = FAST_COLD_READ_CYCLES if cold else FAST_READ_CYCLES
+            op.length = read_cycles(lowpower, cold)
         self.ops.append(op)
         start = self.clock.fall(edge - 1)
         end = self.clock.fall(edge)
@@ -491,12 +494,9 @@ def energy():
     slow = 10 * PERIOD
     groups = [("read_energy_pj", False, PERIOD, 6), ("read_energy_lowpower_pj", True, PERIOD, 6),
               ("read_energy_20mhz_pj", False, slow, 4), ("read_energy_lowpower_20mhz_pj", True, slow, 4)]
+    # each group's first read follows writes or the other mode
     def cycles(lowpower, period, index):
-        if period != PERIOD:
-            return 2
-        if lowpower:
-            return LOWPOWER_COLD_READ_CYCLES if index == 0 else LOWPOWER_READ_CYCLES
-        return FAST_COLD_READ_CYCLES if index == 0 else FAST_READ_CYCLES
+        return read_cycles(lowpower, index == 0) if period == PERIOD else 2
 
     periods = [PERIOD] * 10
     for _, lowpower, period, reads in groups:
