@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-WHOLE_BENCHES := pattern pattern_inverse energy standby slow_read read_write
+WHOLE_BENCHES := pattern pattern_inverse energy energy_stream standby slow_read read_write
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells symbols array benches rtl layout check-array check-benches unit test pattern crossings clean

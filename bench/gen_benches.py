@@ -191,7 +191,8 @@ class Bench:
         # ns; ngspice caps its internal step at the print step, and meas interpolates. A step
         # that grew to 0.3 ns or more while a sense amplifier resolved slowly led into the
         # latch's regeneration and stopped the run with "timestep too small". 0.2 ns still let
-        # one pattern run stop at its first low-power read, where 0.1 ns went through.
+        # one pattern run stop at its first low-power read, and the energy run at tt as the
+        # resolve latch opened in its third read, where 0.1 ns went through.
         self.max_step = 0.1
         # Looser than the defaults on currents and voltages, with KLU, which gives the same
         # timepoints as the default solver and a faster operating point. The 1 TOhm shunt on
@@ -504,8 +505,6 @@ def energy():
     periods += [PERIOD] * 4
     bench = Bench("Pomra energy: reads that change every Q bit, both modes, 200 and 20 MHz",
                   Clock(periods), contents)
-    # the 20 MHz groups idle for most of each cycle, 800 ns in all, and 0.2 ns went through here
-    bench.max_step = 0.2
     bench.rst_n = [(0.0, 0), (7.5, 1)]
     words = [(0, 0, checkerboard(0)), (1, 1, checkerboard(1))]
     edge = 6
@@ -561,6 +560,53 @@ def energy():
         ]
         bench.figures += [figure, share]
     return bench.deck(windows[-1][2] + 0.5)
+
+
+# two-word reads ahead of the pattern's words: the first reads of a burst take part of their
+# bitline restore from VPRE's decap, so the energy a read rises for about eight reads
+SETTLE_READS = 8
+
+
+def energy_stream():
+    """Fast reads at 200 MHz: the two-word stream until the energy a read has settled, then the pattern's words.
+
+    The 16 words (row r, mux column r mod 4) hold the checkerboard, so every read changes every Q
+    bit, and each is measured from its capturing edge to the next one. A read of word 0 follows
+    word 15, so the last of them also carries the pattern's wrap to the first address.
+    """
+    contents = random_contents(seed=7)
+    pattern_words = [(row, row & 3) for row in range(ROWS)]
+    for row, column in pattern_words:
+        store(contents, row, column, checkerboard(row))
+    stream = [(0, 0), (1, 1)] * (SETTLE_READS // 2) + pattern_words + [(0, 0)]
+    cycles = [read_cycles(False, index == 0) for index in range(len(stream))]
+    bench = Bench("Pomra energy stream: settled fast reads of the pattern's words at 200 MHz",
+                  Clock([PERIOD] * (6 + sum(cycles) + 1)), contents)
+    bench.rst_n = [(0.0, 0), (7.5, 1)]
+    edge = 6
+    rises = []
+    for (row, column), length in zip(stream, cycles):
+        op = bench.request("r", row, column, 0, False, edge)
+        op.length = length
+        rises.append(bench.clock.rise(edge))
+        edge += length
+    # levels only: the first read starts from the latches' state after reset
+    bench.check_reads(skip_access=set(range(len(bench.ops))))
+    lines = ["* the pattern's words, each from its capturing edge to the next one",
+             "let total = 0", "let worst = 0"]
+    for index in range(SETTLE_READS, SETTLE_READS + ROWS):
+        lines += [
+            "let charge = 1",
+            "meas tran charge integ i(vdd) from=%.7gn to=%.7gn" % (rises[index], rises[index + 1]),
+            "let errors = errors + (charge gt 0)",
+            "let total = total + charge",
+            "let worst = min(worst, charge)",
+        ]
+    lines += ["let read_energy_pj = -total * vdd / %d * 1e12" % ROWS,
+              "let read_energy_worst_pj = -worst * vdd * 1e12"]
+    bench.finals.append("\n".join(lines))
+    bench.figures += ["read_energy_pj", "read_energy_worst_pj"]
+    return bench.deck(bench.clock.rise(edge) + 1.0)
 
 
 def standby():
@@ -665,6 +711,7 @@ def read_write():
 
 
 BENCHES = {"pattern": pattern, "pattern_inverse": lambda: pattern(second=True), "energy": energy,
+           "energy_stream": energy_stream,
            "standby": standby, "slow_read": slow_read, "read_write": read_write}
 
 

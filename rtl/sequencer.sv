@@ -42,7 +42,7 @@ module sequencer (
     logic [1:0] column;
     logic [3:0] data;
     logic write, lowpower;
-    logic active, resolved, started;
+    logic active, resolved, started, reading;
     logic accept, capture_open, data_open;
 
     (* keep *) sg13g2_nor2b_1 ready_gate (.Y(READY), .A(active), .B_N(reset_sync[1]));
@@ -65,12 +65,12 @@ module sequencer (
                                          .GATE(capture_open), .RESET_B(RST_N));
     end
     // A reset in the middle of an access clears the access flop first, and the chain and sense
-    // enable follow a few gate delays later. Until then WE and LP must hold, or a write briefly
-    // decodes as a read and a low-power read switches to the fast enable, and the data latches
-    // open while RST_N is low.
-    logic mode_reset_n, sense_on;
+    // enable follow a few gate delays later. Until then WE and LP must hold, or a low-power read
+    // switches to the fast enable and the data latches open while RST_N is low. Sense enable
+    // follows LAT_EN, so LAT_EN holds them through a read.
+    logic mode_reset_n;
 
-    (* keep *) sg13g2_or3_1 mode_reset (.X(mode_reset_n), .A(RST_N), .B(started), .C(sense_on));
+    (* keep *) sg13g2_or3_1 mode_reset (.X(mode_reset_n), .A(RST_N), .B(started), .C(LAT_EN));
     (* keep *) sg13g2_dlhrq_1 write_latch (.Q(write), .D(WE), .GATE(capture_open), .RESET_B(mode_reset_n));
     (* keep *) sg13g2_dlhrq_1 lowpower_latch (.Q(lowpower), .D(LP), .GATE(capture_open),
                                               .RESET_B(mode_reset_n));
@@ -83,22 +83,25 @@ module sequencer (
 
     // access phase
     // A write holds for one cycle. A read holds until the first rising edge that finds its latch
-    // closed. RESOLVED is asynchronous to CLK, and a flop that samples it just as it rises only
+    // closed. The read term takes reading rather than the access state itself, which keeps the
+    // access flop's fanout within the Liberty's limit of 8, where the flow leaves kept cells
+    // alone. RESOLVED is asynchronous to CLK, and a flop that samples it just as it rises only
     // decides between this edge and the next, both of which are correct.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) active <= 1'b0;
-        else active <= accept | (active & ~write & ~resolved);
+        else active <= accept | (reading & ~resolved);
 
     // wordline pulse
-    // WL_EN follows the access state by one delay cell, after PRE_B has turned precharge off.
-    // A tap of the chain cuts it again, early in a read and later in a write. Every tap is
+    // WL_EN follows the access state directly. The row decoder's four gates still put the
+    // wordline about 0.3 ns behind PRE_B at tt, and a delay cell here cost 44 fJ a read.
+    // A tap of the chain cuts WL_EN again, early in a read and later in a write. Every tap is
     // ANDed with the start, so the whole chain clears within a gate delay when the access ends,
     // and the write branch only switches in a write.
-    logic reading, pulse_delayed, pulse_end, write_started, write_delayed, write_end;
+    logic pulse_delayed, pulse_end, write_started, write_delayed, write_end;
     logic wordline_cut;
     logic decode_delayed, sense_start;
 
-    (* keep *) sg13g2_dlygate4sd1_1 start_delay (.X(started), .A(active));
+    assign started = active;
     (* keep *) sg13g2_nor2b_1 read_gate (.Y(reading), .A(write), .B_N(started));
     (* keep *) sg13g2_dlygate4sd1_1 pulse_delay (.X(pulse_delayed), .A(started));
     (* keep *) sg13g2_and2_1 pulse_tap (.X(pulse_end), .A(pulse_delayed), .B(started));
@@ -120,34 +123,32 @@ module sequencer (
     // reason we did not find. No delay cell follows the replica. Its skew was sized for it to
     // resolve after an amplifier with 60 mV, but against the drawn amplifiers it resolves with
     // one that sees 75 to 100 mV (Design review, row R1), and it has no timeout.
-    logic latch_closed, sense_closed;
+    logic latch_closed;
 
     (* keep *) sg13g2_dlhrq_1 resolve_latch (.Q(latch_closed), .D(reading), .GATE(RESOLVED),
                                              .RESET_B(reading));
     assign resolved = latch_closed;
 
-    // latch, then sense enable, then precharge
+    // data latches, then sense enable
     (* keep *) sg13g2_nor2b_1 latch_gate (.Y(LAT_EN), .A(latch_closed), .B_N(sense_start));
-    (* keep *) sg13g2_buf_1 sense_hold (.X(sense_closed), .A(latch_closed));
-    (* keep *) sg13g2_nor2b_1 sense_gate (.Y(sense_on), .A(sense_closed), .B_N(sense_start));
-    // Both enables go through the same gate from sense_on, so SAEL rises as late as SAEF. With
-    // an AND gate SAEL was about 0.1 ns earlier and rose before the wordline fell at four
-    // corners.
     logic fast_mode;
 
     (* keep *) sg13g2_inv_1 mode_invert (.Y(fast_mode), .A(lowpower));
-    (* keep *) sg13g2_nor2b_2 fast_enable (.Y(SAEF), .A(lowpower), .B_N(sense_on));
-    (* keep *) sg13g2_nor2b_2 lowpower_enable (.Y(SAEL), .A(fast_mode), .B_N(sense_on));
+    // Both enables are taken from LAT_EN through the same gate, so SAEL rises as late as SAEF
+    // and both fall after the data latches have closed. With an AND gate SAEL was about 0.1 ns
+    // earlier and rose before the wordline fell at four corners.
+    (* keep *) sg13g2_nor2b_2 fast_enable (.Y(SAEF), .A(lowpower), .B_N(LAT_EN));
+    (* keep *) sg13g2_nor2b_2 lowpower_enable (.Y(SAEL), .A(fast_mode), .B_N(LAT_EN));
 
     (* keep *) sg13g2_and2_1 write_gate (.X(WDE), .A(write), .B(WL_EN));
 
-    // Precharge resumes one delay cell after WL_EN falls in a write, and as soon as sense enable
-    // has fallen in a read.
+    // Precharge resumes one delay cell after WL_EN falls in a write, and as soon as the replica
+    // has closed the data latches in a read.
     logic write_held, write_closed, finished_n, precharge_on;
 
     (* keep *) sg13g2_dlygate4sd1_1 write_hold (.X(write_held), .A(write_end));
     (* keep *) sg13g2_and2_1 write_done (.X(write_closed), .A(write_held), .B(write));
-    (* keep *) sg13g2_nor2_1 finished_gate (.Y(finished_n), .A(sense_closed), .B(write_closed));
+    (* keep *) sg13g2_nor2_1 finished_gate (.Y(finished_n), .A(latch_closed), .B(write_closed));
     (* keep *) sg13g2_nand2_1 precharge_gate (.Y(precharge_on), .A(active), .B(finished_n));
 
     // PRE_B driver, sized for edges under 0.4 ns at ss on the 16 precharge cells

@@ -19,21 +19,24 @@ Rvddp vddp_source vddp 2
 Vactive active 0 pwl(0 0 {start} 0 {start+50p} {vddp})
 Vlp lowpower 0 {lowpower*vddp}
 Vlow low 0 0
-Xstart_delay started active vddp 0 sg13g2_dlygate4sd1_1
-Xread_gate reading low started vddp 0 sg13g2_nor2b_1
-Xpulse_delay pulse_delayed started vddp 0 sg13g2_dlygate4sd1_1
-Xpulse_tap pulse_end pulse_delayed started vddp 0 sg13g2_and2_1
+Xread_gate reading low active vddp 0 sg13g2_nor2b_1
+Xpulse_delay pulse_delayed active vddp 0 sg13g2_dlygate4sd1_1
+Xpulse_tap pulse_end pulse_delayed active vddp 0 sg13g2_and2_1
 Xwrite_branch write_started pulse_end low vddp 0 sg13g2_and2_1
 Xwordline_select wordline_cut pulse_end low low vddp 0 sg13g2_mux2_1
-Xwordline_gate wl_en wordline_cut started vddp 0 sg13g2_nor2b_1
+Xwordline_gate wl_en wordline_cut active vddp 0 sg13g2_nor2b_1
 Xwrite_gate wde low wl_en vddp 0 sg13g2_and2_1
 Xdecode_delay decode_delayed pulse_end vddp 0 sg13g2_buf_1
 Xdecode_tap sense_start decode_delayed reading vddp 0 sg13g2_and2_1
 Xlatch_gate lat_en low sense_start vddp 0 sg13g2_nor2b_1
-Xsense_gate sense_on low sense_start vddp 0 sg13g2_nor2b_1
-Xfast_enable saef lowpower sense_on vddp 0 sg13g2_nor2b_2
+Xfast_enable saef lowpower lat_en vddp 0 sg13g2_nor2b_2
 Xmode_invert fast_mode lowpower vddp 0 sg13g2_inv_1
-Xlowpower_enable sael fast_mode sense_on vddp 0 sg13g2_nor2b_2
+Xlowpower_enable sael fast_mode lat_en vddp 0 sg13g2_nor2b_2
+* the other three data latches on LAT_EN, and its line
+Xlatch_load1 low lat_en latch_q1 vddp 0 data_latch
+Xlatch_load2 low lat_en latch_q2 vddp 0 data_latch
+Xlatch_load3 low lat_en latch_q3 vddp 0 data_latch
+Cwire_lat_en lat_en 0 8f
 Cwire_saef saef 0 30f
 Cwire_sael sael 0 30f
 
