@@ -289,4 +289,9 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
      - the pattern's bitline differentials may read high by up to about 15%
      - none in the whole-macro benches, where a finer step costs CPU time beyond the budget; the model's column run gives the differential with a fine step at every corner, and the datasheet quotes both
      - model bench, bitline_differential_fast_mv and bitline_differential_lowpower_mv at every corner (CI)
-
+   * - R13
+     - Read energy taken early in a burst, on two words
+     - tt, 200 MHz: the pattern's 16 words after eight settling reads drew 2.036 pJ a read
+     - misses read_energy_fast
+     - three cells out of the sequencer's chain
+     - energy_stream bench: 1.970 pJ (CI run of commit aeebe4c)

@@ -12,6 +12,7 @@ from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -110,8 +111,8 @@ def read_energy(run):
     frequencies = [20, 200]
     figure, axis = plt.subplots(**FIGURE)
     for label, names, color in (
-            ("fast", ["read_energy_20mhz_pj", "read_energy_pj"], "#2c7fb8"),
-            ("low power", ["read_energy_lowpower_20mhz_pj", "read_energy_lowpower_pj"], "#d95f0e")):
+            ("fast, two words", ["read_energy_20mhz_pj", "read_energy_pj"], "#2c7fb8"),
+            ("low power, two words", ["read_energy_lowpower_20mhz_pj", "read_energy_lowpower_pj"], "#d95f0e")):
         if any(name not in values for name in names):
             raise MissingResult("the energy run printed no %s" % names)
         energies = [values[name] for name in names]
@@ -119,9 +120,16 @@ def read_energy(run):
         for frequency, energy in zip(frequencies, energies):
             axis.annotate("%.2f" % energy, (frequency, energy), textcoords="offset points",
                           xytext=(4, 4), fontsize=7)
+    stream = figures_in(run / "spec" / "energy_stream" / "tt" / "run.log")
+    if "read_energy_pj" not in stream:
+        raise MissingResult("the energy_stream run printed no read_energy_pj")
+    axis.plot([200], [stream["read_energy_pj"]], "s", color="#253494", label="fast, pattern's 16 words, settled")
+    axis.annotate("%.2f" % stream["read_energy_pj"], (200, stream["read_energy_pj"]), textcoords="offset points",
+                  xytext=(-28, 4), fontsize=7)
     axis.axhline(2.0, color="grey", linestyle="--", linewidth=0.8, label="limit, fast at 200 MHz")
     axis.set_xscale("log")
     axis.set_xticks(frequencies, ["20", "200"])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("clock frequency (MHz)")
     axis.set_ylabel("read energy (pJ)")
     axis.set_title("Read energy per access, tt 1.20 V 27 C")

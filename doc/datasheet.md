@@ -26,7 +26,7 @@ The macro is a design at transistor level. The sense amplifier and the column mu
  +------------+    +---------------------------------------------+
 ```
 
-Each of the four bits has a 4:1 column mux, a write driver, a sense amplifier and a data latch. The bitlines are precharged to VPRE, a level that vpre_gen copies from a replica of the amplifier's pair and mirror, so the pair and its cascode tail stay saturated from 1.08 V and 0 C to 1.32 V and 70 C. sa_bias sets the tail currents from an rppd reference: 10 uA in fast mode and 1 uA in low-power mode, each on its own static bias line.
+Each of the four bits has a 4:1 column mux, a write driver, a sense amplifier and a data latch. The bitlines are precharged to VPRE, a level that vpre_gen copies from a replica of the amplifier's pair and mirror, so the input pair stays saturated from 1.08 V and 0 C to 1.32 V and 70 C. In fast mode the cascode tail sits at the edge of saturation at fs and ss, which is listed as not met. sa_bias sets the tail currents from an rppd reference: 10 uA in fast mode and 1 uA in low-power mode, each on its own static bias line.
 
 The sense amplifier is a mirror-loaded NMOS pair (4/0.5 um, two fingers a side) with a cascode tail for each mode, each switched at its drain by its mode's enable, and an output stage that copies the mirror diode, so it trips at the balanced output of the mode in use. Its output returns to zero between reads.
 
@@ -64,7 +64,7 @@ LAT_EN   _________/‾‾\___________________________/‾‾\
 Q        ===========X   data (access time after edge 0)
 ```
 
-At the capturing edge PRE_B turns precharge off and the wordline rises one delay cell later. In a read the wordline falls again after one more delay cell, when the selected cells have parted the bitlines by about 130 to 370 mV (pattern bench, every corner). Sense enable follows about one decoder delay later, and the data latches are transparent while it is high. A fifth amplifier with a skewed pair sits on the same enables and bias lines, and when it has resolved, the latches close, sense enable falls and precharge resumes. The read ends at the first rising edge after that, and READY is high for the next cycle. A fast read takes 2 cycles at 200 MHz, and a low-power read 3. A read whose tail has idled since the last read in its mode, after writes or a mode change, is slower and can take one cycle more (fast) or two more (low power) at ss, because its tail and cascode start from sources that floated up. Always wait for READY before the next request.
+At the capturing edge PRE_B turns precharge off and the wordline rises a decoder delay later. In a read the wordline falls again after one more delay cell, when the selected cells have parted the bitlines by about 120 to 375 mV (pattern bench, every corner). Sense enable follows about one decoder delay later, and the data latches are transparent while it is high. A fifth amplifier with a skewed pair sits on the same enables and bias lines, and when it has resolved, the latches close, sense enable falls and precharge resumes. The read ends at the first rising edge after that, and READY is high for the next cycle. A fast read takes 2 cycles at 200 MHz, and a low-power read 3. A read whose tail has idled since the last read in its mode, after writes or a mode change, is slower and can take one cycle more (fast) or two more (low power) at ss, because its tail and cascode start from sources that floated up. Always wait for READY before the next request.
 
 A write keeps its wordline up for a longer tap of the same chain while the write driver pulls one data line of each bit to VSS. A pre-restore device then lifts the data lines back towards VPRE before the precharge takes over. A write takes 2 cycles.
 
@@ -87,7 +87,7 @@ To enter sleep, wait for READY, then raise SLEEP. To wake, hold RST_N low, lower
 
 ## Results
 
-Every figure comes from one CI run, `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pomra.toml`), at the five corners of the lock: tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C and fs 1.08 V 0 C, with the worst corner named. "Schematic" means every block from its schematic with estimated wire loads, except the drawn sense amplifier and column mux, which are simulated from their extracted layouts. "Model" is the offset model, with its gm and operating points from block runs of the same netlists. The run is the CI run of commit 55e0d40.
+Every figure comes from one CI run, `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pomra.toml`), at the five corners of the lock: tt 1.20 V 27 C, ss 1.08 V 0 C, ff 1.32 V 70 C, sf 1.08 V 70 C and fs 1.08 V 0 C, with the worst corner named. "Schematic" means every block from its schematic with estimated wire loads, except the drawn sense amplifier and column mux, which are simulated from their extracted layouts. "Model" is the offset model, with its gm and operating points from block runs of the same netlists. The run is the CI run of commit aeebe4c.
 
 ### Function and timing
 
@@ -96,31 +96,34 @@ Every figure comes from one CI run, `.ci/run` on a clean clone with an empty HOM
 | read-back errors, pattern at tt (function_typical) | 0 | 0 | tt | schematic |
 | read-back errors, pattern at every corner, both halves (function_corners and own row) | 0 | 0 | every corner | schematic |
 | wake: cells lost or words misread with RST_N 1 us after SLEEP falls (own row) | 0 | 0 | every corner | schematic |
-| clock to valid data, fast (access_fast) | 6 ns | 3.66 ns (tt 2.67, ff 2.16) | ss | schematic |
-| clock to valid data, fast, stretch | 4 ns | 3.66 ns | ss | schematic |
-| clock to valid data, low power (access_lowpower) | 25 ns | 7.47 ns (tt 5.59, ff 4.27) | ss | schematic |
+| clock to valid data, fast, reads that follow a read in the same mode (access_fast) | 6 ns | 3.67 ns (tt 2.69, ff 2.16) | ss | schematic |
+| clock to valid data, fast, stretch | 4 ns | not met: the first read after writes or a mode change is slower than 4 ns at ss (4.42 ns fast in a run outside CI of two writes and then a read that raises every Q bit), and the pattern does not time it | ss | schematic |
+| clock to valid data, low power, reads that follow a read in the same mode (access_lowpower) | 25 ns | 7.42 ns (tt 5.59, ff 4.27) | ss | schematic |
 | read with a 32 kHz clock, opposing column neighbours (own rows) | 0 errors, 6 ns | 0 errors, 2.17 ns | ff | schematic |
-| bitline differential at sense enable, fast (stretch, at least 0) | | 128.0 mV | ss | schematic |
-| bitline differential at sense enable, low power (stretch) | | 128.9 mV | ss | schematic |
-| bitline differential over offset sigma, fast (goal) | 6 | 25 | | schematic |
-| bitline differential over offset sigma, low power (goal) | 6 | 25 | | schematic |
+| bitline differential at sense enable, fast (stretch, at least 0) | | 118.4 mV | fs | schematic |
+| bitline differential at sense enable, low power (stretch) | | 122.4 mV | fs | schematic |
+| bitline differential over offset sigma, fast (goal) | 6 | 24 | | schematic |
+| bitline differential over offset sigma, low power (goal) | 6 | 24 | | schematic |
 | VPRE departure from its level before the first access (own rows) | 50 mV | 133 mV | ff | schematic, not met |
-| sense enable after the wordline falls, fast and low power (own rows, model's column run) | 0 ns | 0.036 ns, 0.008 ns | sf | schematic |
+| sense enable after the wordline falls, fast and low power (own rows, model's column run) | 0 ns | 0.142 ns, 0.125 ns | ff | schematic |
 
-The bitline differential at sense enable ranges from 128 mV (ss) to 205 mV (ff) in both modes, and the largest is 375 mV at ff, above the plan's "about 300 mV". The whole-macro benches run at a 0.1 ns maximum step, which does not resolve the 0.2 to 0.4 ns wordline pulse; the model's column run at a 10 ps step gives a smallest fast differential of 127 mV at fs against the pattern's 129 mV there.
+The smallest bitline differential at sense enable ranges from 118 mV (fs) to 202 mV (ff) over the corners and modes, and the largest is 375 mV at ff, above the plan's "about 300 mV". The whole-macro benches run at a 0.1 ns maximum step, which does not resolve the 0.2 to 0.4 ns wordline pulse; the model's column run at a 10 ps step gives a smallest fast differential of 129 mV at fs against the pattern's 118.4 mV there.
 
 ### Energy and power
 
 | row | limit | figure | corner | from |
 |---|---|---|---|---|
-| read energy, fast, 200 MHz (read_energy_fast) | 2 pJ | 1.994 pJ (sequencer 1.110 pJ) | tt | schematic |
-| read energy, fast, 20 MHz (own stretch row) | 2 pJ | 2.707 pJ, not met | tt | schematic |
-| read energy, low power, 200 MHz | | 1.933 pJ | tt | schematic |
-| read energy, low power, 20 MHz | | 2.492 pJ | tt | schematic |
+| read energy, fast, 200 MHz, two words (read_energy_fast) | 2 pJ | 1.925 pJ (sequencer 1.039 pJ) | tt | schematic |
+| read energy, fast, 200 MHz, the pattern's 16 words after eight settling reads (own row) | 2 pJ | 1.970 pJ mean, 2.048 pJ for the costliest read | tt | schematic |
+| read energy, fast, 20 MHz, two words (own stretch row) | 2 pJ | 2.646 pJ, not met | tt | schematic |
+| read energy, low power, 200 MHz, two words | | 1.865 pJ | tt | schematic |
+| read energy, low power, 20 MHz, two words | | 2.432 pJ | tt | schematic |
 | standby current in sleep (standby_current) | 1 uA | 0.337 uA | ff | schematic |
 | retention in sleep (standby_retention) | 0 | 0 | ff | schematic |
 
-The read energy has 0.3% of headroom at 200 MHz. At 20 MHz the idle current of sa_bias and vpre_gen (about 6.6 uA) adds about 14 fJ for every nanosecond of period. An unselected bitline swings by 697 mV in a fast read at tt.
+Each read is measured from its capturing edge to the next one, so its energy includes the idle bias over its cycles. In both streams every Q bit changes on every read, Q0 to Q3 and READY carry 10 fF each, and the inputs reach the macro through 500 Ohm and the clock through 200 Ohm, with 0.1 ns edges, from sources outside VDD. The energy bench writes two words and then alternates word 0 (row 0, mux column 0) and word 5 (row 1, mux column 1), so only A0 and A2 change, and it measures reads 2 to 5 of each burst. Those first reads of a burst still take part of their bitline restore from VPRE's decap. The energy_stream bench reads the same two words eight times, until the energy a read has settled, and then the pattern's 16 words in order (row k, mux column k mod 4), with the checkerboard preset. From one request to the next, 2 to 6 address bits change, 3.4 on average with the wrap from word 15 to word 0. Each changing bit costs about 30 fJ, so a read costs 1.92 to 1.94 pJ where two bits change and 2.04 to 2.05 pJ where six do.
+
+At 20 MHz the idle current of sa_bias and vpre_gen (about 6.6 uA) adds about 14 fJ for every nanosecond of period. An unselected bitline swings by 673 mV in a fast read at tt.
 
 ### Sense amplifier, bias and regulator
 
@@ -149,15 +152,15 @@ In fast mode the tail's V_DS sits 21 mV under V_DSsat at fs and 7 mV under at ss
 | logic bench failures (logic_bench_failures) | 0 | 0 | Icarus, synthesised netlist, typical Liberty delays |
 | unknown outputs after reset (logic_reset_unknowns) | 0 | 0 | Icarus |
 | route and KLayout DRC violations (flow_route_violations) | 0 | 0 | OpenROAD flow |
-| setup slack, slow and fast corners, 5% derate | 0 ns | 0.200 ns | OpenROAD flow |
-| hold slack, slow and fast corners, 5% derate | 0 ns | 0.048 ns | OpenROAD flow |
+| setup slack, slow and fast corners, 5% derate | 0 ns | 0.203 ns | OpenROAD flow |
+| hold slack, slow and fast corners, 5% derate | 0 ns | 0.052 ns | OpenROAD flow |
 | clock period, derate | 5 ns, 5% | 5 ns, 5% | OpenROAD flow |
 
 The KLayout DRC of the flow runs without the deck's density rules, which hold for a whole die with its fill. The SDC treats RESOLVED and RST_N as asynchronous and declares one false path, from the write and LP latches to the array lines, because those latches only change while the access chain is idle.
 
 ### Planted faults
 
-Each fault is a patch applied to a copy, and each made its check fail in the same run: the mirror at 0.15 x 0.13 um (offset sigma up to 64 mV fast and 50 mV low power, and the model's offset 10 to 335 mV), the replica margin dropped (offset shift 2.2 mV at sf), every substrate tie of the sense amplifier left out (the kit's DRC and the project's LU.b check), and SAE raised with WL_EN (311 logic bench failures).
+Each fault is a patch applied to a copy, and each made its check fail in the same run: the mirror at 0.15 x 0.13 um (offset sigma up to 64 mV fast and 50 mV low power, and the model's offset 10 to 335 mV), the replica margin dropped (offset shift 2.2 mV at sf), every substrate tie of the sense amplifier left out (the kit's DRC and the project's LU.b check), and SAE raised with WL_EN (622 logic bench failures).
 
 ## Not met and not built
 
@@ -165,11 +168,11 @@ Each fault is a patch applied to a copy, and each made its check fail in the sam
 - The replica closes the data latches about when a drawn amplifier with 75 to 100 mV resolves, because the replica is still a schematic. An amplifier with a six-sigma offset at the smallest differential can read wrong at fs in low-power mode (design review, row R1).
 - A replica whose own offset opposes its skew by 25 to 40 mV (five to six sigma) never resolves, and READY then stays low until reset. There is no timeout.
 - No bench times a cell's flip against the write pulse at sf with a weak cell.
-- The first read of each half of the pattern, the slowest one, is not timed, because some of its Q bits stay where reset left them (design review, row R4).
+- The first read after writes or a mode change, the slowest one, is slower than the 4 ns stretch row at ss, and the pattern does not time it, because some of its Q bits stay where reset left them (design review, row R4). The access figures above are for reads that follow a read in the same mode.
 - In fast mode the tail runs at the edge of saturation at fs and ss (above).
-- The fast read at 20 MHz costs 2.71 pJ against the project's 2 pJ stretch row.
+- The fast read at 20 MHz costs 2.65 pJ against the project's 2 pJ stretch row.
 - There is no layout of the macro beyond the sense amplifier and the column mux, and no LEF, Liberty or Verilog view for integration. The isolbox of vpre_gen's replica NMOS is left out of the schematic.
-- CI took 219 CPU minutes against a budget of 160.
+- CI took 328 CPU minutes against a budget of 160, and 82 minutes of wall time on eight cores, so it does not fit CI's 120 minutes on two.
 
 ## Plots
 

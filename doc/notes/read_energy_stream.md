@@ -5,8 +5,10 @@ The energy bench reads two words that differ only in A0 and A2, and it measures 
 
 | address bits changing to the next request | 2 | 4 | 5 | 6 |
 |---|---|---|---|---|
-| energy of one read, before | 1.98 to 2.01 pJ | 2.05 to 2.06 pJ | 2.08 pJ | 2.11 pJ |
-| energy of one read, after (0.1 ns step) | 1.91 to 1.94 pJ | 1.98 to 1.99 pJ | 2.01 pJ | 2.04 pJ |
+| energy of one read, before (signoff sim of 068247c, 0.2 ns step) | 1.98 to 2.01 pJ | 2.05 to 2.06 pJ | 2.08 pJ | 2.11 pJ |
+| energy of one read, after (CI run of aeebe4c, 0.1 ns step) | 1.92 to 1.94 pJ | 1.99 to 2.00 pJ | 2.01 to 2.02 pJ | 2.04 to 2.05 pJ |
+
+After the fix the mean over the 16 words is 1.970 pJ in the CI run of commit aeebe4c, and the energy bench's own two-word figure 1.925 pJ.
 
 ## Cause
 A copy of the stream bench with every block on its own grounded supply split one read of the pattern as follows: sequencer 1.064 pJ, vpre_gen 0.317 pJ (bitline restore and its bias), the four sense amplifiers 0.281 pJ, the column decoder with the mux select lines 0.120 pJ, the row decoder 0.095 pJ, the replica 0.076 pJ, the data latches 0.068 pJ and sa_bias 0.028 pJ. Within the sequencer, SAEF's driver took 143 fJ, the access flop 100 fJ, PRE_B's driver 95 fJ and the resolve latch 63 fJ. Each address bit that changes costs about 30 fJ, two thirds of it inside its request latch.
@@ -19,7 +21,7 @@ Three cells of the sequencer's chain went, each of which switched twice in every
 - the delay cell between the access flop and the chain (44 fJ). The row decoder's four gates keep the wordline 0.3 ns behind PRE_B at tt without it.
 - the buffer that held sense enable after the data latches closed, and the gate that formed sense enable (47 fJ). Both enables are now taken from LAT_EN through their own gates, so they still fall after the latches have closed, and precharge resumes from the resolve latch.
 
-The sequencer alone, with the macro's lumped line loads, drew 1.145 pJ a read before and 1.073 pJ after. The access flop now drives the chain's inputs itself, which costs it 17 fJ of that.
+The sequencer alone, with the macro's lumped line loads, drew 1.145 pJ a read before and 1.073 pJ after (a run outside the project). The access flop now drives the chain's inputs itself, which costs it 17 fJ of that. Its read term takes reading in place of the access state and WE, so that the flop drives 8 inputs, the Liberty's fanout limit. At 9 the flow left the pulse delay cell free to be repaired, and the repair removed it.
 
 ## Trials not kept
 - NOR enables fed from a NAND sense gate saved 15 fJ more, but SAE then rose 73 ps earlier after WL_EN fell, where the model's column run had 8 ps to spare at sf in low-power mode.
