@@ -220,9 +220,9 @@ The self-timed read and the changes around it (wordline pulse, replica amplifier
    * - R1
      - The replica closes the latches as a drawn amplifier with 75 to 100 mV resolves, not 60 mV
      - fs, low power: replica 8.74 ns, extracted amplifier with 100 mV 8.74 ns. Closed loop at fs in low-power mode: 104 mV (the pattern's smallest) reads right, 74 mV (104 mV less six offset sigmas) reads a 1 as 0, OUT crossing 0.20 ns after LAT_EN fell. Schematic against schematic the replica matches an amplifier with about 5 mV, so the margin comes from the drawn amplifiers' wiring, not from the skew
-     - a read fails for an amplifier with a large offset, at fs in low-power mode
+     - reads fail at fs in low-power mode: with device mismatch on ordinary samples, whose failing amplifiers have input differentials well above six offset sigmas, and not only for a six-sigma amplifier at the smallest differential
      - not built: draw the replica from the amplifier's layout and simulate it extracted, then size its skew (or a delay after RESOLVED) for 60 mV with the drawn wiring. A later close keeps the tails on longer, and the fast read energy stands at 1.98 pJ of 2, so the sequencer's share (about 1.1 pJ) must come down with it. A read_write case with 30 mV in series with one amplifier's input, at ss and fs in both modes, would cover it
-     - signoff/pending (replica_margin); the pattern's resolve margin in low-power mode was 0.02 ns and -0.02 ns at fs in the two halves of a signoff sim before this review, with 0 errors
+     - signoff/pending (replica_margin); the pattern's resolve margin in low-power mode was 0.02 ns and -0.02 ns at fs in the two halves of a signoff sim before this review, with 0 errors; a signoff sim of the pattern at fs with six mismatch samples on commit 39f740e (outside CI): one sample of six misread five low-power words at 106 to 161 mV, their amplifiers' outputs crossing half VDDP 0.09 to 0.21 ns before LAT_EN fell
    * - R2
      - A replica whose offset opposes its skew never resolves, and the read never ends
      - schematic, SAE held high: fs fast, no RESOLVED within 12 ns at -40 mV; fs low power, none within 30 ns at -30 mV; ss low power, none at -25 mV. The replica's offset sigma is about 4.6 mV by the offset equation, so this is five to six sigma

@@ -31,8 +31,8 @@ Every figure below comes from the CI run of commit aeebe4c (`.ci/run` on a clean
 
 | row | limit | figure | worst corner | from | status |
 |---|---|---|---|---|---|
-| function_typical | 0 errors | 0 | tt | schematic | met |
-| function_corners, function_inverse_corners (own) | 0 errors | 0 in both halves of the pattern | every corner | schematic | met |
+| function_typical | 0 errors | 0, without device mismatch (low-power reads with mismatch: replica_margin in signoff/pending) | tt | schematic | met |
+| function_corners, function_inverse_corners (own) | 0 errors | 0 in both halves of the pattern, without device mismatch; with it, low-power reads at fs fail (replica_margin in signoff/pending) | every corner | schematic | met |
 | access_fast (and its inverse, own), reads that follow a read in the same mode | 6 ns | 3.67 ns (3.64 ns) | ss | schematic | met |
 | access_fast_stretch | 4 ns (stretch) | 3.67 ns for reads that follow a read in the same mode; the first read after writes or a mode change is slower than 4 ns at ss (4.42 ns fast in a run outside CI of two writes and then a read that raises every Q bit) and the pattern does not time it | ss | schematic | stretch, not met |
 | access_lowpower (and its inverse, own), reads that follow a read in the same mode | 25 ns | 7.32 ns (7.42 ns) | ss | schematic | met |

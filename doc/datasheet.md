@@ -93,8 +93,8 @@ Every figure comes from one CI run, `.ci/run` on a clean clone with an empty HOM
 
 | row | limit | figure | worst corner | from |
 |---|---|---|---|---|
-| read-back errors, pattern at tt (function_typical) | 0 | 0 | tt | schematic |
-| read-back errors, pattern at every corner, both halves (function_corners and own row) | 0 | 0 | every corner | schematic |
+| read-back errors, pattern at tt (function_typical) | 0 | 0, without device mismatch (low-power reads with mismatch: Not met and not built) | tt | schematic |
+| read-back errors, pattern at every corner, both halves (function_corners and own row) | 0 | 0, without device mismatch; with it, low-power reads at fs fail (Not met and not built) | every corner | schematic |
 | wake: cells lost or words misread with RST_N 1 us after SLEEP falls (own row) | 0 | 0 | every corner | schematic |
 | clock to valid data, fast, reads that follow a read in the same mode (access_fast) | 6 ns | 3.67 ns (tt 2.69, ff 2.16) | ss | schematic |
 | clock to valid data, fast, stretch | 4 ns | not met: the first read after writes or a mode change is slower than 4 ns at ss (4.42 ns fast in a run outside CI of two writes and then a read that raises every Q bit), and the pattern does not time it | ss | schematic |
@@ -165,7 +165,7 @@ Each fault is a patch applied to a copy, and each made its check fail in the sam
 ## Not met and not built
 
 - VPRE departs from its level by up to 133 mV (ff) in bursts of writes and reads, against the project's 50 mV. Each write draws about 350 fC from VPRE and the regulator's OTA slews its pass gate too slowly; three attempts are in the notes.
-- The replica closes the data latches about when a drawn amplifier with 75 to 100 mV resolves, because the replica is still a schematic. An amplifier with a six-sigma offset at the smallest differential can read wrong at fs in low-power mode (design review, row R1).
+- The replica closes the data latches about when a drawn amplifier with 75 to 100 mV resolves, because the replica is still a schematic. With device mismatch, whole-macro reads in low-power mode at fs fail on ordinary samples, not only for an amplifier with a six-sigma offset at the smallest differential: mismatch spreads the amplifiers' resolve times around the replica's by more than the replica's skew covers, so amplifiers with input differentials well above six offset sigmas are still resolving when the latches close. In a signoff sim of the pattern at fs with six mismatch samples (seeds 1 to 6, on the netlists of commit 39f740e, outside CI), one sample misread five of its 16 low-power words, the first low-power read after the fast half among them, and the other five read every word right. The failing amplifiers had 106 to 161 mV at their inputs at sense enable, over 20 offset sigmas, and a rerun of that sample with the amplifiers' outputs probed showed them crossing half VDDP only 0.09 to 0.21 ns before LAT_EN fell, where every 1 read right in that half crossed 0.29 ns or more before. Another sample read its smallest differential, 93 mV, right. Fast mode read all six samples without error (design review, row R1).
 - A replica whose own offset opposes its skew by 25 to 40 mV (five to six sigma) never resolves, and READY then stays low until reset. There is no timeout.
 - No bench times a cell's flip against the write pulse at sf with a weak cell.
 - The first read after writes or a mode change, the slowest one, is slower than the 4 ns stretch row at ss, and the pattern does not time it, because some of its Q bits stay where reset left them (design review, row R4). The access figures above are for reads that follow a read in the same mode.
